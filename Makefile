@@ -1,0 +1,42 @@
+CONFIG := signoff/bandpass.toml
+CORNER ?= typical
+BENCH ?= centre
+MAIN_BENCHES := centre tuning response tone supply
+PYTHON ?= python3
+SETUP := build/setup.stamp
+
+.PHONY: all setup bench test rx-sweep clean
+
+all: $(SETUP)
+	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -v mismatch || exit 1; done
+
+# SET-UP
+$(SETUP): requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(SETUP)
+
+# ONE BENCH AT ONE CORNER
+bench: $(SETUP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CI CHECK
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+	bash scripts/signoff_all.sh
+
+# RX AGAINST Y COMMON MODE, SLOW AND FAST
+rx-sweep: $(SETUP)
+	@mkdir -p build/rx_sweep
+	for corner in slow fast; do \
+		signoff sim $(CONFIG) follow --corner $$corner || exit 1; \
+		cp build/signoff/bandpass.sim.follow/spec/follow/$$corner/rx_sweep.txt build/rx_sweep/$$corner.txt || exit 1; \
+	done
+	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
+
+clean:
+	rm -rf build

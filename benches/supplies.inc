@@ -1,0 +1,17 @@
+* Supply, references and logic pins shared by every bench
+
+* SUPPLY, MID-RAIL, REFERENCES
+.param itune_scale=1 range_level={vdd} q1_level={vdd} q0_level=0
+VDD VDD 0 {vdd}
+VMIDSRC VMIDSRC 0 {vmid}
+RMID VMIDSRC VMID 10k
+IIREF VDD IREF 100n
+IITUNE VDD ITUNE {100n*itune_scale}
+
+* LOGIC PINS
+VRANGE RANGEDRV 0 dc {range_level} pwl(0 0 1u {range_level})
+RRANGE RANGEDRV RANGE 1k
+VQ1 Q1DRV 0 dc {q1_level} pwl(0 0 1u {q1_level})
+RQ1 Q1DRV Q1 1k
+VQ0 Q0DRV 0 dc {q0_level} pwl(0 0 1u {q0_level})
+RQ0 Q0DRV Q0 1k

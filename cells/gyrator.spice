@@ -1,0 +1,14 @@
+* Grounded inductor L = C1 Rx1 Rx2 at T, in parallel with Rx1
+
+.subckt gyrator VDD VSS VMID VREF T IB1 IB2
+XCCII1 VDD VSS VREF T A IB1 ccii
+XCCII2 VDD VSS A VMID T IB2 ccii
+
+* C1, 3.0 pF drawn, 3.3 pF with the Y2 and Z1 ports
+XC1A A VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XC1B A VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+
+* WIRE LOADS (estimate, delete once drawn)
+CWA A VSS 20f
+CWT T VSS 20f
+.ends gyrator

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second time before the first transistor cut. Each finding below held for the plan. The table gives the failing case, how bad it was, what we changed, and the row, bench or run that shows the fix. Rows are those of ``signoff/bandpass.toml``; "pending" means the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Conveyor poles near 1 MHz give the gyrator loop 0.08 to 0.16 rad of excess phase. With the Q resistor chosen for zero phase, Q reaches about 8 or the tank oscillates.
+     - serious
+     - The excess phase is designed into Q. It is measured on the transistors (0.226 rad at typical, mostly the inductive part of CCII1's Rx), and CCII3's current and the four Q codes are centred on it. The highest code keeps 1/Q well above zero.
+     - q_at_40k and step_decay at every corner; the response bench prints the Q of every code
+   * - R2
+     - A pfet input pair cannot conduct at mid-rail from 1.62 V, so a conveyor that relies on it doubles Rx at the slow corner and moves f0 with the supply.
+     - serious
+     - The N pair carries the whole tail at mid-rail at every corner. Its tail is an nfet sink, and an nfet diverter on the N sources hands the tail to the P pair only when Y and X fall below a reference about 0.15 V above the pair's VGS (see case 1 of the second review).
+     - tuning rows at the slow corner; supply_shift; Rx against the Y common mode at slow and fast (``make rx-sweep``, recorded in doc/rx_sweep.md)
+   * - R3
+     - CCII2's X current flows into the mid-rail. Where VMID also feeds the Y ports, its source impedance appears as a negative resistance in series with L and the filter oscillates above about 20 kOhm.
+     - serious
+     - Every bench feeds VMID through 10 kOhm. The Y ports of CCII1 and CCII3 take VREF, a copy of VMID through a MOS resistor and a MIM capacitor, so the mid-rail impedance only adds to Rx2.
+     - every bench; q_at_40k; q_2x_itune of the response bench
+   * - R4
+     - The planned loop bench measured nothing useful: CCII2's loop had zero return ratio on an ideal source, and breaking CCII1 inside the gyrator measured the gyrator.
+     - serious
+     - Each conveyor is measured alone at its filter bias with Z returned to VMID and X loaded by its filter node, the loop broken at the X-side gates of its pairs. A loop whose gain never reaches 1 counts as 180 degrees, and the margin with 1 pF at X is printed too.
+     - loop_margin at every corner
+   * - R5
+     - Matching and excess phase pull against each other. At device areas that keep phi small, sigma of f0 is about 3% and half of all seed sets fail.
+     - serious
+     - Phi is accepted and centred in Q (R1), so the devices that set Rx and alpha can be sized for matching.
+     - f0_mismatch (30 samples); a 100-sample run as a make target is not built yet (pending)
+   * - R6
+     - The noise budget left out the gyrator's gain on CCII1's noise.
+     - minor
+     - Noise is budgeted as xi kT Q Q0 / C2 at T.
+     - output_noise
+   * - R7
+     - The Q equation left out the integrator's loss Rz1.
+     - minor
+     - Rz1 stays at 100 Rx1 or more, and the loss is in the Q equation.
+     - q_at_40k
+   * - R8
+     - The fixed 10 MOhm source resistance does not scale with Rx, so Q moves with range and tuning.
+     - minor
+     - Stated in the datasheet, with the low-range figures of the tuning and response benches.
+     - lo_nominal, lo_gain and lo_decay rows; the datasheet's Q curve is not built yet (pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pfet tail switch referenced below VMID has no headroom at ss, 0 C, 1.62 V, so the N pair never gets the P pair's tail and f0 collapses.
+     - serious
+     - The tail is sunk by an nfet under the N pair. An nfet diverter on the N sources, gated by an internal reference derived from IB, steers it to the P pair through a pfet mirror only when the common mode is low, where that mirror has headroom.
+     - tuning rows at the slow corner; follow_error
+   * - 2
+     - The DC return of IN's 10 MOhm was not stated. Returned to VSS it draws 90 nA from the tank, which starves CCII2 in the low range while every row still passes.
+     - serious
+     - IN carries no DC current. Every bench returns the 10 MOhm to VMID, and the low range is checked at nominal ITUNE for f0, gain and step decay.
+     - lo_nominal, lo_gain and lo_decay rows
+   * - 3
+     - No bench used the extracted gyrator, so every row could pass on the schematic alone.
+     - serious
+     - The gyrator is not drawn yet. Once it is, it gets a configuration of kind analog and its extracted netlist replaces the schematic in every filter bench.
+     - not built yet (pending)
+   * - 4
+     - N-pair drains on pfet diodes sit 0.8 to 0.95 V below VDD, so the conveyor stops following near VDD.
+     - serious
+     - The N pair is folded. Its drains sit about 0.15 V below VDD on pfet sources and pass the difference current through pfet cascodes into the summing diodes, so X follows Y to within 0.1 V of each rail.
+     - follow_error at every corner
