@@ -1,0 +1,55 @@
+* Power-up settling, high range
+.include ../cells/bandpass.spice
+
+* SUPPLY, MID-RAIL, REFERENCES
+* Sources and loads as in fixture.inc, except that VDD and the logic pins ramp from 0 V.
+.param itune_scale=1 range_level={vdd} q1_level={vdd} q0_level=0
+VDD VDD 0 pwl(0 0 10u {vdd})
+VMIDSRC VMIDSRC 0 {vmid}
+RMID VMIDSRC VMID 10k
+IIREF VDD IREF 100n
+IITUNE VDD ITUNE {100n*itune_scale}
+
+* LOGIC PINS
+VRANGE RANGEDRV 0 pwl(0 0 10u {range_level})
+RRANGE RANGEDRV RANGE 1k
+VQ1 Q1DRV 0 pwl(0 0 10u {q1_level})
+RQ1 Q1DRV Q1 1k
+VQ0 Q0DRV 0 pwl(0 0 10u {q0_level})
+RQ0 Q0DRV Q0 1k
+
+* PREAMPLIFIER SOURCE IMPEDANCE
+RSOURCE IN VMID 10meg
+CSOURCE IN 0 2p
+
+* FILTER AND LOAD
+XDUT VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IN OUT bandpass
+VOUT OUT OUTLOAD 0
+RLOAD OUTLOAD VMID 100k
+CLOAD OUTLOAD VMID 1p
+
+* Trapezoidal integration leaves an undamped ripple on the supply current after the step at
+* t = 0, which fills the 2% band; gear damps it.
+.option method=gear
+
+.control
+save v(xdut.xgyrator.a) v(in) vdd#branch
+tran 0.5u 3m 0 0.5u uic
+wrdata startup.txt v(xdut.xgyrator.a) v(in) i(vdd)
+
+* SETTLING
+* Final values are the averages over the last 100 us; the bands are 2 mV and 2% of the current.
+let idd = -i(vdd)
+meas tran a_final avg v(xdut.xgyrator.a) from=2.9m to=3m
+meas tran in_final avg v(in) from=2.9m to=3m
+meas tran idd_final avg idd from=2.9m to=3m
+let a_error = abs(v(xdut.xgyrator.a) - a_final)/2m
+let in_error = abs(v(in) - in_final)/2m
+let idd_error = abs(idd - idd_final)/(0.02*idd_final)
+meas tran a_settle when a_error=1 fall=last
+meas tran in_settle when in_error=1 fall=last
+meas tran idd_settle when idd_error=1 fall=last
+let settle_us = 1e6*max(max(a_settle, in_settle), idd_settle)
+print settle_us
+.endc
+.end
