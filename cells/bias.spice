@@ -52,10 +52,10 @@ XMB23 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 p
 XMB24 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB1 finger
 
 * IB3 LEG AND Q CODE
-* CCII3 is centred on the measured excess phase of the gyrator, which takes 21 units for Q near 5.
-XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=12.75 l=2 ad=3.6975 as=3.6975 pd=26.08 ps=26.08 $ cascode, same W/L as its bottom
+* CCII3 is centred on the measured excess phase of the gyrator, which takes 17 units for Q near 5.
+XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=9.75 l=2 ad=2.8275 as=2.8275 pd=20.08 ps=20.08 $ cascode, same W/L as its bottom
 XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 9 units, always on
-XMB3B B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units, always on
+XMB3B B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, always on
 * Each code leg is a series stack of three reference fingers, so narrow and short devices stay out of the ratio.
 * A stack of three 13.5 um fingers gives 11% more than 3 units, so the stacks use the 12 um finger.
 XMS0 IB3 Q0B Q0LEG VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while Q0 low

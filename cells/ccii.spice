@@ -4,20 +4,20 @@
 .subckt ccii VDD VSS Y X Z IB
 
 * BIAS FROM IB
-* IB diode at a quarter of the tail density, so every leg below is a whole multiple of it
-XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ one unit, moderate inversion at 2x ITUNE is fine for a DC leg
-XMBL BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ one unit into the nfet reference
-XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ long for tail matching
+* Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
+XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ one unit, 320 um2 because its mismatch goes straight into I_T
+XMBL BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ one unit into the nfet reference, sized as XMBP
+XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 160 um2 for tail matching
 
 * N PAIR AND TAIL
-XMTN SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 4 units: I_T, sets Rx so it is long and matched
+XMTN SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 4 units: I_T sets Rx, DC only so area is free
 XMN1 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ W/L 20 keeps 2x ITUNE of CCII2 in weak inversion
 XMN2 FB X SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * TAIL DIVERTER TO THE P PAIR
 * The N pair keeps the whole tail while Y and X stay above VREFL. Below it the diverter takes
 * the tail and the P pair conducts, so no pfet needs headroom at mid-rail.
-XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=6.1 ps=6.1 $ quarter unit
+XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ quarter unit
 XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ W/L 1/8 at 1/16 of I_T: VREFL sits about 0.15 V above the pair's VGS
 XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as one pair device
 XMPD PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ DC only
@@ -29,8 +29,8 @@ XMP2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.
 
 * FOLDED SUMMING
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
-XMFA FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 units: I_S = I_T
-XMFB FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMFA FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ I_S = I_T; half the diode's length keeps the drain load on FA small
+XMFB FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XMCB CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 100 times the cascode density, leaves 0.15 V on the fold sources
 XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ copies the VREFL leg
 XMCA DA CP FA VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode, low impedance at FA

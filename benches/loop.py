@@ -1,0 +1,250 @@
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+RUN = os.environ.get("SIGNOFF_DIR", ".")
+HEADER = os.environ.get("SIGNOFF_HEADER", "")
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+
+CONVEYORS = ("ccii1", "ccii2", "ccii3")
+RANGES = (1, 0)
+
+
+def fail(message):
+    print("loop: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+# SPLIT THE CONVEYOR
+def read_subckt(path, name):
+    with open(path) as netlist:
+        text = netlist.read()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if body is None:
+            if key == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                body = [line]
+        else:
+            body.append(line)
+            if key == ".ends":
+                return body
+    fail("no complete subcircuit %s in %s" % (name, path))
+
+
+def split_conveyor(body):
+    ports = body[0].split()[2:]
+    if [port.upper() for port in ports] != ["VDD", "VSS", "Y", "X", "Z", "IB"]:
+        fail("unexpected ccii ports %s" % " ".join(ports))
+    x_node = ports[3]
+    split = [".subckt ccii_split %s %s %s %s XI %s %s" % (ports[0], ports[1], ports[2], x_node, ports[4], ports[5])]
+    gates = []
+    for line in body[1:]:
+        words = line.split()
+        is_fet = (words and words[0][0].upper() in "XM" and len(words) > 5
+                  and re.search(r"fet", words[5], re.IGNORECASE))
+        if is_fet and words[2] == x_node:
+            if x_node in (words[1], words[3], words[4]):
+                fail("device %s has X on more than its gate" % words[0])
+            words[2] = "XI"
+            gates.append(words[0])
+            line = " ".join(words)
+        split.append(line)
+    if len(gates) != 2:
+        fail("expected the two pair gates on X, found %d (%s)" % (len(gates), " ".join(gates)))
+    return split
+
+
+# DECKS
+# CCII1 and CCII3 see the tank (C2, the source's 2 pF and 10 MOhm); CCII2's X sits on VMID.
+FILTER_LOADS = {
+    "ccii1": ("X_ccii1", "tank"),
+    "ccii2": ("VMID", None),
+    "ccii3": ("X_ccii3", "tank"),
+}
+ONE_PF_LOADS = {
+    "ccii1": ("X_ccii1", "1p"),
+    "ccii2": ("X_ccii2", "1p"),
+    "ccii3": ("X_ccii3", "1p"),
+}
+BIAS_PINS = {"ccii1": "IB1", "ccii2": "IB2", "ccii3": "IB3"}
+
+
+def load_lines(node, load):
+    if load == "1p":
+        return ["C%s %s 0 1p" % (node, node)]
+    if load == "tank":
+        lines = ["XC%s_%d %s 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5" % (node, unit, node)
+                 for unit in range(12)]
+        lines += ["CS%s %s 0 2p" % (node, node), "RS%s %s VMID 10meg" % (node, node)]
+        return lines
+    return []
+
+
+def write_deck(case, loads):
+    deck = [
+        "* Conveyor Y-to-X loop gain, %s loads" % case,
+        ".include %s" % HEADER,
+        ".include %s" % NETLIST,
+        ".include ccii_split.spice",
+        "",
+        "* SOURCES AS IN THE FIXTURE",
+        ".param range_on=1",
+        "VDD VDD 0 {vdd}",
+        "VMIDSRC VMIDSRC 0 {vmid}",
+        "RMID VMIDSRC VMID 10k",
+        "IIREF VDD IREF 100n",
+        "IITUNE VDD ITUNE 100n",
+        "VRANGE RANGEDRV 0 {range_on*vdd}",
+        "RRANGE RANGEDRV RANGE 1k",
+        "VQ1 Q1DRV 0 {vdd}",
+        "RQ1 Q1DRV Q1 1k",
+        "VQ0 Q0DRV 0 0",
+        "RQ0 Q0DRV Q0 1k",
+        "XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias",
+        "",
+    ]
+    for name in CONVEYORS:
+        node, load = loads[name]
+        deck += [
+            "* %s" % name.upper(),
+            "X%s VDD 0 VREF %s XI_%s VMID %s ccii_split" % (name, node, name, BIAS_PINS[name]),
+            "VP_%s XI_%s %s dc 0 ac 0" % (name, name, node),
+            "IP_%s 0 XI_%s dc 0 ac 0" % (name, name),
+        ]
+        deck += load_lines(node, load)
+        deck.append("")
+
+    # Each conveyor gets a voltage and a current injection run (Tian), one at a time.
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for range_on in RANGES:
+        control.append("alterparam range_on=%d" % range_on)
+        control.append("reset")
+        for name in CONVEYORS:
+            node = loads[name][0]
+            for injection, source in (("v", "vp_"), ("i", "ip_")):
+                control += [
+                    "alter %s%s acmag=1" % (source, name),
+                    "ac dec 40 1 1g",
+                    "let xr = real(v(%s))" % node,
+                    "let xm = imag(v(%s))" % node,
+                    "let ir = real(i(vp_%s))" % name,
+                    "let im = imag(i(vp_%s))" % name,
+                    "let xir = real(v(xi_%s))" % name,
+                    "let xim = imag(v(xi_%s))" % name,
+                    "wrdata %s xr xm xir xim ir im" % data_name(case, range_on, name, injection),
+                    "alter %s%s acmag=0" % (source, name),
+                ]
+    control += [".endc", ".end"]
+    path = os.path.join(RUN, "loop_%s.sp" % case)
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck + control) + "\n")
+    return path
+
+
+def data_name(case, range_on, name, injection):
+    return "loop_%s_r%d_%s_%s.data" % (case, range_on, name, injection)
+
+
+def simulate(path):
+    log = path[:-3] + ".log"
+    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=RUN, stdout=subprocess.DEVNULL)
+    with open(log) as handle:
+        errors = [line for line in handle if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        fail("ngspice failed on %s: %s" % (path, errors[0].strip() if errors else "exit %d" % result.returncode))
+
+
+# LOOP GAIN
+def read_data(case, range_on, name, injection):
+    path = os.path.join(RUN, data_name(case, range_on, name, injection))
+    if not os.path.isfile(path):
+        fail("missing %s" % path)
+    with open(path) as handle:
+        rows = handle.read().split("\n")
+    header = rows[0].split()
+    if header != ["frequency", "xr", "xm", "xir", "xim", "ir", "im"]:
+        fail("unexpected columns in %s" % path)
+    table = []
+    for row in rows[1:]:
+        if row.strip():
+            values = [float(word) for word in row.split()]
+            if len(values) != 7:
+                fail("short row in %s" % path)
+            table.append(values)
+    if len(table) < 300:
+        fail("too few points in %s" % path)
+    return table
+
+
+def loop_gain(case, range_on, name):
+    voltage = read_data(case, range_on, name, "v")
+    current = read_data(case, range_on, name, "i")
+    frequencies = []
+    gains = []
+    for row_v, row_i in zip(voltage, current):
+        if row_v[0] != row_i[0]:
+            fail("frequency grids differ for %s" % name)
+        x = complex(row_v[1], row_v[2])
+        xi = complex(row_v[3], row_v[4])
+        probe = complex(row_i[5], row_i[6])
+        tv = -x / xi
+        ti = probe / (1 - probe)
+        frequencies.append(row_v[0])
+        gains.append((tv * ti - 1) / (tv + ti + 2))
+    return frequencies, gains
+
+
+def phase_margin(frequencies, gains):
+    if gains[0].real <= 0:
+        fail("loop gain is not positive at %g Hz" % frequencies[0])
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+    levels = [math.log(abs(gain)) for gain in gains]
+    margins = []
+    for k in range(1, len(gains)):
+        if (levels[k - 1] > 0) != (levels[k] > 0):
+            share = levels[k - 1] / (levels[k - 1] - levels[k])
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            margins.append(180 + phase)
+    return min(margins) if margins else 180.0
+
+
+def main():
+    if not (HEADER and NETLIST):
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    body = read_subckt(NETLIST, "ccii")
+    with open(os.path.join(RUN, "ccii_split.spice"), "w") as handle:
+        handle.write("\n".join(split_conveyor(body)) + "\n")
+    with open(os.path.join(RUN, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+    margins = {}
+    for case, loads in (("filter", FILTER_LOADS), ("1pf", ONE_PF_LOADS)):
+        simulate(write_deck(case, loads))
+        for range_on in RANGES:
+            for name in CONVEYORS:
+                margins[case, range_on, name] = phase_margin(*loop_gain(case, range_on, name))
+
+    for name in CONVEYORS:
+        print("pm_%s_deg = %.2f" % (name, min(margins["filter", r, name] for r in RANGES)))
+    print("pm_deg = %.2f" % min(margins["filter", r, n] for r in RANGES for n in CONVEYORS))
+    print("pm_1pf_deg = %.2f" % min(margins["1pf", r, n] for r in RANGES for n in CONVEYORS))
+
+
+if __name__ == "__main__":
+    main()
