@@ -4,7 +4,10 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 
 ## Conveyor
 
-- **Q of 12.8 at the first AC run** (whole filter at typical, CCII3 at the planned 150 nA tail, a behavioural stand-in for the bias). The gyrator's excess phase was 0.226 rad, not the 0.1 rad of the budget. A single-conveyor AC run at 40 kHz showed where it comes from: the Rx of CCII1 (112 nA tail) is inductive by 0.150 rad and its current gain lags by 0.023 rad, while CCII2 (450 nA tail) adds 0.046 and 0.007 rad. The inner nodes of the folded summing path (FA, FB, DA, DB, PB) each sit near Rx and carry 0.1 to 0.4 pF of gate area sized for matching. We kept the areas and centred Q on the measured phase instead: CCII3 now runs at 21 units of ITUNE/32 (about 260 nA of tail), which gave Q = 5.3 and then 4.6 once C1 was enlarged.
+- **Q of 12.8 at the first AC run** (whole filter at typical, CCII3 at the planned 150 nA tail, a behavioural stand-in for the bias). The gyrator's excess phase was 0.226 rad, not the 0.1 rad of the budget. A single-conveyor AC run at 40 kHz showed where it comes from: the Rx of CCII1 (112 nA tail) is inductive by 0.150 rad and its current gain lags by 0.023 rad, while CCII2 (450 nA tail) adds 0.046 and 0.007 rad. The inner nodes of the folded summing path (FA, FB, DA, DB, PB) each sit near Rx and carry 0.1 to 0.4 pF of gate area sized for matching. We kept the areas and centred Q on the measured phase instead: CCII3 ran at 21 units of ITUNE/32, which gave Q = 5.3 and then 4.6 once C1 was enlarged to bring f0 to 40 kHz. CCII3 now runs at 17 units after the fold sources changed (below).
+- **f0 mismatch 3.65% with the transistor bias** (`signoff run`, 30 samples at typical), against 3%. Most of it came from the conveyor's own IB-to-tail path: a pfet pair of 20 um2 a device mirrors IB into the nfet reference, about 5% of current mismatch on its own. These devices carry only DC, so they are now 320 um2 (pfet) and 160 to 640 um2 (nfet). The same run then gave 1.86%.
+- **Q rose to 6.1 with 160 um fold sources.** Scaling the fold sources to the new long IB diode (W = 160, L = 8) put their drain junction and overlap capacitance on FA and FB, which raised the excess phase. They are now W = 80, L = 4 (the fold current still equals the tail, 462 against 464 nA in a lone-conveyor operating point), and CCII3 was re-centred to 17 units, which gave Q = 4.8 to 5.1 over the three corners.
+- **f0 moves 6 to 8% from 1.62 to 1.98 V** (supply_shift bench, a stretch row at 2%). In a lone CCII1 at a fixed IB the tail current moves 3.4% and Rx 7.8% over that supply range, so most of it is in the conveyor's mirror ratio K, not in the bias. A longer cascode-bias device (more headroom on the fold sources, FA 0.13 V below VDD) left it at 7.1%. Not fixed yet.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated about 0.15 V above the pair's VGS, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
 
@@ -23,3 +26,12 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 
 - **Peak search failed in half the mismatch samples** of the centre bench: `meas ... when gain=peak` only hits where the interpolated curve crosses its own sampled maximum. The centre frequency is now the zero of the slope of the magnitude.
 - **`dc vy 0.1 {vdd-0.1}` in a control block** is a syntax error, because braces are not expanded there. The sweep is a `.dc` card in the netlist, rerun with `run` after each `alter`.
+- **Transients start with the logic pins low.** The pins' PWL sources rise with their 1 us edge from 0 V, so every transient starts in the low range at code 00 and switches at 1 us, which rings the tank. AC runs are unaffected because the operating point takes the DC value. The transient benches wait 1 ms before they measure.
+- **`alterparam q1_level={vdd}` stops the run**, because the deck that signoff writes defines `vdd` twice and the expression no longer resolves. The response bench reads the supply from `@vdd[dc]` and sets the level as a number.
+- **A control variable named `scale` reads 1e-6**, the kit's `option scale`. Renamed.
+- **`<` and `>` in a control `if` are redirections.** The benches use `lt` and `gt`.
+- **Vectors made with `let` vanish after `reset` and a new analysis**, since each analysis opens a new plot. Values that cross runs are kept in `set` variables.
+- **Alternating ripple on the supply current after a `uic` start**, about 53 nA from trapezoidal integration, nearly the whole 2% settling band. The startup bench uses Gear integration.
+- **`setplot noise1` failed** after the tuning AC runs shifted the plot numbers. The noise bench uses `setplot previous`.
+- **A command bench gets no `.spiceinit`**, and `$SIGNOFF_NETLIST` holds only the cells that the bench lists. The loop bench writes its own start-up file and lists both ccii and bias.
+- **A plain L/C break at the pair gates would drop their capacitance from X**, which matters with 1 pF at X. The loop bench uses two injections (Tian) at the split node instead.
