@@ -5,7 +5,7 @@ MAIN_BENCHES := centre tuning response tone supply
 PYTHON ?= python3
 SETUP := build/setup.stamp
 
-.PHONY: all setup bench test rx-sweep clean
+.PHONY: all setup bench test rx-sweep plots clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -v mismatch || exit 1; done
@@ -37,6 +37,11 @@ rx-sweep: $(SETUP)
 		cp build/signoff/bandpass.sim.follow/spec/follow/$$corner/rx_sweep.txt build/rx_sweep/$$corner.txt || exit 1; \
 	done
 	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
+
+# RESPONSE OF EVERY Q CODE, TYPICAL
+plots: $(SETUP)
+	signoff sim $(CONFIG) response --corner typical
+	$(PYTHON) scripts/plot_response.py build/signoff/bandpass.sim.response/spec/response/typical doc/response.png
 
 clean:
 	rm -rf build

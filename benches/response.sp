@@ -56,6 +56,7 @@ foreach q1 0 1
     let q = f0/(upper - lower)
     let f0_khz = f0/1000
     echo q_code{$q1}{$q0} = $&q
+    wrdata response_code{$q1}{$q0}.txt gain
     if $q1 = 1
       if $q0 = 0
         echo tuned_khz = $&f0_khz

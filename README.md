@@ -63,6 +63,10 @@ The same runs also printed these figures, which no row judges:
 | Q at 2 x the tuned ITUNE | response | 4.86 | 4.68 | 5.05 |
 | Loop phase margin with 1 pF alone at X, worst (deg) | loop | 48.2 | 46.9 | 50.0 |
 
+![Current gain of every Q code, tuned to 40 kHz](doc/response.png)
+
+The plot comes from the response bench at typical on the schematic (`make plots`).
+
 The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.85 times the nominal f0 at 0.5 and 2 times ITUNE at typical. We have not yet broken the cause down. The range rows hold with margin.
 
 ## Ports
@@ -96,6 +100,7 @@ Other targets:
 ```
 make bench BENCH=response CORNER=slow   # one bench at one corner
 make rx-sweep                           # Rx against the Y common mode at slow and fast, into doc/rx_sweep.md
+make plots                              # the response plot, into doc/response.png
 ```
 
 ## Layout of the repository
