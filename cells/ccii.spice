@@ -31,7 +31,9 @@ XMP2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
 XMFA FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ I_S = I_T; half the diode's length keeps the drain load on FA small
 XMFB FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XMCB CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 200 times the cascode density, leaves about 0.13 V on the fold sources
+* Two 10 um devices in series stand for one 20 um device, whose model bin is broken at ss.
+XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 200 times the cascode density, leaves about 0.13 V on the fold sources
+XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ upper half of the stack
 XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ copies the VREFL leg
 XMCA DA CP FA VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode, low impedance at FA
 XMCC DB CP FB VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6

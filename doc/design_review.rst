@@ -49,7 +49,7 @@ First review
      - The Q equation left out the integrator's loss Rz1.
      - minor
      - Rz1 stays at 100 Rx1 or more, and the loss is in the Q equation.
-     - q_at_40k
+     - rz1_ratio at every corner (rz bench, CCII1 alone at its filter bias); q_at_40k
    * - R8
      - The fixed 10 MOhm source resistance does not scale with Rx, so Q moves with range and tuning.
      - minor

@@ -1,6 +1,6 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 3.6 uA from 1.8 V. The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 3.6 uA from 1.8 V at typical (supply bench). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion.
 
 ```
           ITUNE  IREF  RANGE  Q1  Q0         VMID
@@ -27,47 +27,48 @@ The figures below come from one `signoff run signoff/bandpass.toml` on the schem
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| High range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 36 | 21.4 | 19.1 | 22.6 |
-| High range, f0 at 2 x ITUNE (kHz) | tuning | at least 44 | 74.8 | 68.1 | 78.9 |
-| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 9 | 5.86 | 5.14 | 6.20 |
-| Low range, f0 at 2 x ITUNE (kHz) | tuning | at least 11 | 21.4 | 19.1 | 22.6 |
-| f0 at nominal ITUNE (kHz) | centre | 38 to 42, typical | 40.35 | | |
-| Passband gain, 5 nA tone at 40 kHz (dB) | tone | -6 to 6 | 2.10 | 1.83 | 2.47 |
-| Q at 40 kHz, default code | response | 3.5 to 7 | 4.84 | 4.68 | 5.06 |
-| Step decay ratio | response | at most 0.1 | 0.0056 | 0.0047 | 0.0069 |
+| High range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 36 | 21.4 | 19.3 | 22.6 |
+| High range, f0 at 2 x ITUNE (kHz) | tuning | at least 44 | 74.9 | 68.4 | 78.9 |
+| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 9 | 5.84 | 5.19 | 6.19 |
+| Low range, f0 at 2 x ITUNE (kHz) | tuning | at least 11 | 21.4 | 19.3 | 22.6 |
+| f0 at nominal ITUNE (kHz) | centre | 38 to 42, typical | 40.38 | | |
+| Passband gain, 5 nA tone at 40 kHz (dB) | tone | -6 to 6 | 2.09 | 1.75 | 2.48 |
+| Q at 40 kHz, default code | response | 3.5 to 7 | 4.83 | 4.63 | 5.07 |
+| Step decay ratio | response | at most 0.1 | 0.0056 | 0.0045 | 0.0069 |
 | Conveyor loop phase margin, worst (deg) | loop | at least 45 | 90.4 | 90.6 | 90.5 |
-| Start-up settling (us) | startup | at most 1000 | 446 | 489 | 412 |
+| Start-up settling (us) | startup | at most 1000 | 446 | 486 | 412 |
 | Supply current, high range (uA) | supply | at most 4.5, typical | 3.62 | | |
 | Output noise, 32 to 48 kHz (nA rms) | noise | at most 0.6, slow at 70 C | | 0.499 | |
-| HD3, 5 nA tone at 40 kHz (dBc) | tone | at most -36 | -86.8 | -88.4 | -78.8 |
-| f0 mismatch sigma/mean, 30 samples | centre | at most 0.03, typical | 0.0191 | | |
+| HD3, 5 nA tone at 40 kHz (dBc) | tone | at most -36 | -86.8 | -88.6 | -78.8 |
+| f0 mismatch sigma/mean, 30 samples | centre | at most 0.03, typical | 0.0156 | | |
 | Model f0 error (%) | model | at most 3 | not built | | |
 | Dynamic range at 1% THD (dB), stretch | model | at least 26 | not built | | |
-| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | at most 2 | 6.69 | 8.07 | 5.72 |
+| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | at most 2 | 6.67 | 7.83 | 5.73 |
 
 Rows of our own, from the design review:
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | at most 50 | 26.2 | 20.0 | 31.4 |
-| Low range, f0 at nominal ITUNE (kHz) | tuning | 8 to 12.5 | 11.24 | 9.93 | 11.90 |
-| Low range, peak gain at nominal ITUNE (dB) | tuning | -6 to 6 | 0.71 | 0.02 | 1.33 |
-| Low range, step decay ratio | response | at most 0.1 | 0.0017 | 0.0026 | 0.0017 |
+| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | at most 50 | 26.2 | 20.2 | 31.4 |
+| Low range, f0 at nominal ITUNE (kHz) | tuning | 8 to 12.5 | 11.24 | 10.05 | 11.88 |
+| Low range, peak gain at nominal ITUNE (dB) | tuning | -6 to 6 | 0.73 | 0.05 | 1.35 |
+| Low range, step decay ratio | response | at most 0.1 | 0.0017 | 0.0022 | 0.0018 |
+| CCII1's Rz over its Rx at 40 kHz | rz | at least 100 | 148 | 147 | 148 |
 
 The same runs also printed these figures, which no row judges:
 
 | Figure | Bench | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ITUNE for 40 kHz (nA) | response | 99.1 | 111.0 | 93.2 |
-| Q of codes 00, 01, 10, 11 | response | 3.56, 4.32, 4.84, 6.43 | 3.46, 4.19, 4.68, 6.16 | 3.66, 4.48, 5.06, 6.87 |
-| Q at 2 x the tuned ITUNE | response | 4.86 | 4.68 | 5.05 |
-| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 48.2 | 46.9 | 50.0 |
+| ITUNE for 40 kHz (nA) | response | 99.0 | 110.1 | 93.2 |
+| Q of codes 00, 01, 10, 11 | response | 3.55, 4.32, 4.83, 6.42 | 3.45, 4.16, 4.63, 6.07 | 3.66, 4.49, 5.07, 6.88 |
+| Q at 2 x the tuned ITUNE | response | 4.85 | 4.64 | 5.05 |
+| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 48.3 | 47.2 | 50.0 |
 
 ![Current gain of every Q code, tuned to 40 kHz](doc/response.png)
 
 The plot comes from the response bench at typical on the schematic (`make plots`).
 
-The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.85 times the nominal f0 at 0.5 and 2 times ITUNE at typical. We have not yet broken the cause down. The range rows hold with margin.
+The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.85 times the nominal f0 at 0.5 and 2 times ITUNE at typical. At the slow corner the nominal f0 is 36.6 kHz (centre bench run at slow, not a row), so the filter needs 110 nA of ITUNE there. We have not yet broken either cause down. The range rows hold with margin.
 
 ## Ports
 

@@ -7,7 +7,9 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **Q of 12.8 at the first AC run** (whole filter at typical, CCII3 at the planned 150 nA tail, a behavioural stand-in for the bias). The gyrator's excess phase was 0.226 rad, not the 0.1 rad of the budget. A single-conveyor AC run at 40 kHz showed where it comes from: the Rx of CCII1 (112 nA tail) is inductive by 0.150 rad and its current gain lags by 0.023 rad, while CCII2 (450 nA tail) adds 0.046 and 0.007 rad. The inner nodes of the folded summing path (FA, FB, DA, DB, PB) each sit near Rx and carry 0.1 to 0.4 pF of gate area sized for matching. We kept the areas and centred Q on the measured phase instead: CCII3 ran at 21 units of ITUNE/32, which gave Q = 5.3 and then 4.6 once C1 was enlarged to bring f0 to 40 kHz. CCII3 now runs at 17 units after the fold sources changed (below).
 - **f0 mismatch 3.65% with the transistor bias** (`signoff run`, 30 samples at typical), against 3%. Most of it came from the conveyor's own IB-to-tail path: a pfet pair of 20 um2 a device mirrors IB into the nfet reference, about 5% of current mismatch on its own. These devices carry only DC, so they are now 320 um2 (pfet) and 160 to 640 um2 (nfet). The same run then gave 1.86%.
 - **Q rose to 6.1 with 160 um fold sources.** Scaling the fold sources to the new long IB diode (W = 160, L = 8) put their drain junction and overlap capacitance on FA and FB, which raised the excess phase. They are now W = 80, L = 4 (the fold current still equals the tail, 462 against 464 nA in a lone-conveyor operating point), and CCII3 was re-centred to 17 units, which gave Q = 4.8 to 5.1 over the three corners.
+- **f0 at nominal ITUNE is 36.6 kHz at the slow corner** (centre bench at slow), 9% below typical, against the architecture's estimate of about 1.5%. The tuning rows still hold (68.4 kHz at twice ITUNE). Not broken down yet.
 - **f0 moves 6 to 8% from 1.62 to 1.98 V** (supply_shift bench, a stretch row at 2%). In a lone CCII1 at a fixed IB the tail current moves 3.4% and Rx 7.8% over that supply range, so most of it is in the conveyor's mirror ratio K, not in the bias. A longer cascode-bias device (more headroom on the fold sources, FA 0.13 V below VDD) left it at 7.1%. Not fixed yet.
+- **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated about 0.15 V above the pair's VGS, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
 
