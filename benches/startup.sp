@@ -1,32 +1,9 @@
 * Power-up settling, high range
 .include ../cells/bandpass.spice
 
-* SUPPLY, MID-RAIL, REFERENCES
-* Sources and loads as in fixture.inc, except that VDD and the logic pins ramp from 0 V.
-.param itune_scale=1 range_level={vdd} q1_level={vdd} q0_level=0
-VDD VDD 0 pwl(0 0 10u {vdd})
-VMIDSRC VMIDSRC 0 {vmid}
-RMID VMIDSRC VMID 10k
-IIREF VDD IREF 100n
-IITUNE VDD ITUNE {100n*itune_scale}
-
-* LOGIC PINS
-VRANGE RANGEDRV 0 pwl(0 0 10u {range_level})
-RRANGE RANGEDRV RANGE 1k
-VQ1 Q1DRV 0 pwl(0 0 10u {q1_level})
-RQ1 Q1DRV Q1 1k
-VQ0 Q0DRV 0 pwl(0 0 10u {q0_level})
-RQ0 Q0DRV Q0 1k
-
-* PREAMPLIFIER SOURCE IMPEDANCE
-RSOURCE IN VMID 10meg
-CSOURCE IN 0 2p
-
-* FILTER AND LOAD
-XDUT VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IN OUT bandpass
-VOUT OUT OUTLOAD 0
-RLOAD OUTLOAD VMID 100k
-CLOAD OUTLOAD VMID 1p
+* VDD and the logic pins ramp from 0 V together.
+.include fixture.inc
+.param vdd_start=0 logic_edge=10u
 
 * Trapezoidal integration leaves an undamped ripple on the supply current after the step at
 * t = 0, which fills the 2% band; gear damps it.
