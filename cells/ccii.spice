@@ -18,7 +18,7 @@ XMN2 FB X SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * The N pair keeps the whole tail while Y and X stay above VREFL. Below it the diverter takes
 * the tail and the P pair conducts, so no pfet needs headroom at mid-rail.
 XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ quarter unit
-XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ W/L 1/8 at 1/16 of I_T: VREFL sits about 0.15 V above the pair's VGS
+XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ W/L 1/8 at 1/16 of I_T: VREFL near 0.58 V at typical, 0.3 V below mid-rail
 XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as one pair device
 XMPD PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ DC only
 XMPT SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -32,7 +32,7 @@ XMP2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.
 XMFA FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ I_S = I_T; half the diode's length keeps the drain load on FA small
 XMFB FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * Two 10 um devices in series stand for one 20 um device, whose model bin is broken at ss.
-XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 200 times the cascode density, leaves about 0.13 V on the fold sources
+XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 120 times the cascode density, leaves about 0.13 V on the fold sources
 XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ upper half of the stack
 XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ copies the VREFL leg
 XMCA DA CP FA VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode, low impedance at FA

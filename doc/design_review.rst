@@ -23,7 +23,7 @@ First review
    * - R2
      - A pfet input pair cannot conduct at mid-rail from 1.62 V, so a conveyor that relies on it doubles Rx at the slow corner and moves f0 with the supply.
      - serious
-     - The N pair carries the whole tail at mid-rail at every corner. Its tail is an nfet sink, and an nfet diverter on the N sources hands the tail to the P pair only when Y and X fall below a reference about 0.15 V above the pair's VGS (see case 1 of the second review).
+     - The N pair carries the whole tail at mid-rail at every corner. Its tail is an nfet sink, and an nfet diverter on the N sources hands the tail to the P pair only when Y and X fall below an internal reference, 0.58 V at typical (see case 1 of the second review).
      - tuning rows at the slow corner; supply_shift; Rx against the Y common mode at slow and fast (``make rx-sweep``, recorded in doc/rx_sweep.md)
    * - R3
      - CCII2's X current flows into the mid-rail. Where VMID also feeds the Y ports, its source impedance appears as a negative resistance in series with L and the filter oscillates above about 20 kOhm.

@@ -10,7 +10,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **f0 at nominal ITUNE is 36.6 kHz at the slow corner** (centre bench at slow), 9% below typical, against the architecture's estimate of about 1.5%. The tuning rows still hold (68.4 kHz at twice ITUNE). Not broken down yet.
 - **f0 moves 6 to 8% from 1.62 to 1.98 V** (supply_shift bench, a stretch row at 2%). In a lone CCII1 at a fixed IB the tail current moves 3.4% and Rx 7.8% over that supply range, so most of it is in the conveyor's mirror ratio K, not in the bias. A longer cascode-bias device (more headroom on the fold sources, FA 0.13 V below VDD) left it at 7.1%. Not fixed yet.
 - **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
-- **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated about 0.15 V above the pair's VGS, sends it to the P pair through a pfet mirror only at low common mode.
+- **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
 
 ## Bias
