@@ -5,7 +5,7 @@ XBIAS VDD VSS VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias
 XGYRATOR VDD VSS VMID VREF IN IB1 IB2 gyrator
 XCCII3 VDD VSS VREF IN OUT IB3 ccii
 
-* C2, 47.8 pF drawn, 50 pF with the source and the ports
+* C2, 47.8 pF drawn, an estimated 50 pF with the source and the ports
 XC2_0 IN VSS sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XC2_1 IN VSS sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XC2_2 IN VSS sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
