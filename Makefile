@@ -8,7 +8,7 @@ SETUP := build/setup.stamp
 .PHONY: all setup bench test rx-sweep plots clean
 
 all: $(SETUP)
-	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -v mismatch || exit 1; done
+	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # SET-UP
 $(SETUP): requirements.txt

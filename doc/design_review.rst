@@ -18,7 +18,7 @@ First review
    * - R1
      - Conveyor poles near 1 MHz give the gyrator loop 0.08 to 0.16 rad of excess phase. With the Q resistor chosen for zero phase, Q reaches about 8 or the tank oscillates.
      - serious
-     - The excess phase is designed into Q. It is measured on the transistors (0.226 rad at typical, mostly the inductive part of CCII1's Rx), and CCII3's current and the four Q codes are centred on it. The highest code keeps 1/Q well above zero.
+     - The excess phase is designed into Q. It is measured on the transistors (0.226 rad at typical in single-conveyor AC runs at 40 kHz on the first cut, mostly the inductive part of CCII1's Rx), and CCII3's current and the four Q codes are centred on it. Later sizing moved it, so the response bench's Q at every corner is the figure that counts. The highest code keeps 1/Q well above zero.
      - q_at_40k and step_decay at every corner; the response bench prints the Q of every code
    * - R2
      - A pfet input pair cannot conduct at mid-rail from 1.62 V, so a conveyor that relies on it doubles Rx at the slow corner and moves f0 with the supply.
