@@ -3,4 +3,3 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '/tmp/benchC' )

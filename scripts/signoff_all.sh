@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs signoff on every configuration in signoff/ and fails on FAIL or ERROR.
+# Runs signoff on every configuration in signoff/; its exit status is the verdict (0 for PASS and OPEN).
 set -u
 status=0
 
@@ -9,11 +9,9 @@ echo
 
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
-    signoff run "$config" | tee build/signoff_run.log
-    verdict=$(tail -n 1 build/signoff_run.log)
-    case "$verdict" in
-        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-        *) echo "$config: $verdict"; status=1 ;;
-    esac
+    if ! signoff run "$config"; then
+        echo "$config: signoff run failed"
+        status=1
+    fi
 done
 exit $status
