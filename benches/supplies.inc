@@ -3,10 +3,10 @@
 * SUPPLY, MID-RAIL, REFERENCES
 * A power-up bench sets vdd_start=0 and a ramp, with the logic pins following it.
 .param itune_scale=1 range_level={vdd} q1_level={vdd} q0_level=0
-.param vdd_start={vdd} vdd_ramp=10u logic_edge=1u
+.param vdd_start={vdd} vdd_ramp=10u logic_edge=1u rmid=10k
 VDD VDD 0 dc {vdd} pwl(0 {vdd_start} {vdd_ramp} {vdd})
 VMIDSRC VMIDSRC 0 {vmid}
-RMID VMIDSRC VMID 10k
+RMID VMIDSRC VMID {rmid}
 IIREF VDD IREF 100n
 IITUNE VDD ITUNE {100n*itune_scale}
 

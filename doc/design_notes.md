@@ -28,7 +28,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 
 - **Peak search failed in half the mismatch samples** of the centre bench: `meas ... when gain=peak` only hits where the interpolated curve crosses its own sampled maximum. The centre frequency is now the zero of the slope of the magnitude.
 - **`dc vy 0.1 {vdd-0.1}` in a control block** is a syntax error, because braces are not expanded there. The sweep is a `.dc` card in the netlist, rerun with `run` after each `alter`.
-- **Transients start with the logic pins low.** The pins' PWL sources rise with their 1 us edge from 0 V, so every transient starts in the low range at code 00 and switches at 1 us, which rings the tank. AC runs are unaffected because the operating point takes the DC value. The transient benches wait 1 ms before they measure.
+- **Transients start with the logic pins low.** The pins' PWL sources rise with their 1 us edge from 0 V, so every transient starts in the low range at code 00 and switches at 1 us, which rings the tank. AC runs are unaffected because the operating point takes the DC value. The transient benches wait 1 ms before they measure. A probe run of the supply bench at typical (schematic) read RANGE at 0 V and the inverted RANGEB at 1.8 V at t = 0, so the transient's operating point takes each PWL source's value at time zero, not its DC value.
 - **`alterparam q1_level={vdd}` stops the run**, because the deck that signoff writes defines `vdd` twice and the expression no longer resolves. The response bench reads the supply from `@vdd[dc]` and sets the level as a number.
 - **A control variable named `scale` reads 1e-6**, the kit's `option scale`. Renamed.
 - **`<` and `>` in a control `if` are redirections.** The benches use `lt` and `gt`.
