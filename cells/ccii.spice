@@ -5,59 +5,92 @@
 
 * BIAS FROM IB
 * Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
-XMBP IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ one unit, 320 um2 because its mismatch goes straight into I_T
-XMBL BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ one unit into the nfet reference, sized as XMBP
-XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 160 um2 for tail matching
+XMBP_1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
+XMBP_2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBL_1 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
+XMBL_2 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching
 
 * N PAIR AND TAIL
-XMTN SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 4 units: I_T sets Rx, DC only so area is free
-XMN1 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ W/L 20 keeps 2x ITUNE of CCII2 in weak inversion
-XMN2 FB X SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches XMN1
+XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: 4 units: I_T sets Rx, DC only so area is free
+XMTN_2 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMTN_3 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMTN_4 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMN1_1 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 fingers of 5: W/L 20 keeps 2x ITUNE of CCII2 in weak inversion
+XMN1_2 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 4
+XMN1_3 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 4
+XMN1_4 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of 4
+XMN2_1 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 fingers of 5: matches XMN1
+XMN2_2 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 4
+XMN2_3 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 4
+XMN2_4 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of 4
 
 * TAIL DIVERTER TO THE P PAIR
 * The N pair keeps the whole tail while Y and X stay above VREFL. Below it the diverter takes
 * the tail and the P pair conducts, so no pfet needs headroom at mid-rail.
-XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ quarter unit
-XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ W/L 1/8 at 1/16 of I_T: VREFL near 0.58 V at typical, 0.3 V below mid-rail
-XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as one pair device
-XMPD PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ DC only
-XMPT SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copies XMPD, 1:1
+XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit
+XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/8 at 1/16 of I_T: VREFL near 0.58 V at typical, 0.3 V below mid-rail
+XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as one pair device
+XMPD_1 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: DC only
+XMPD_2 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMPT_1 SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: copies XMPD, 1:1
+XMPT_2 SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 
 * P PAIR
-XMP1 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ off at mid-rail, takes over near VSS
-XMP2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ matches XMP1
+XMP1_1 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of 10: off at mid-rail, takes over near VSS
+XMP1_2 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 4
+XMP1_3 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 3 of 4
+XMP1_4 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 4 of 4
+XMP2_1 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of 10: matches XMP1
+XMP2_2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 4
+XMP2_3 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 3 of 4
+XMP2_4 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 4 of 4
 
 * FOLDED SUMMING
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
-XMFA FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ I_S = I_T; half the diode's length keeps the drain load on FA small
-XMFB FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ matches XMFA
+XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small
+XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMFB_1 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: matches XMFA
+XMFB_2 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMFB_3 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMFB_4 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
 * Two 10 um devices in series stand for one 20 um device, whose model bin is broken at ss.
-XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 120 times the cascode density, leaves about 0.13 V on the fold sources
-XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ upper half of the stack
-XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.6 ps=1.6 $ copies the VREFL leg
-XMCA DA CP FA VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode, low impedance at FA
-XMCC DB CP FB VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches XMCA
+XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 120 times the cascode density, leaves about 0.13 V on the fold sources
+XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the stack
+XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copies the VREFL leg
+XMCA_1 DA CP FA VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode, low impedance at FA
+XMCA_2 DA CP FA VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMCC_1 DB CP FB VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: matches XMCA
+XMCC_2 DB CP FB VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 
 * SUMMING DIODES
-XMDA DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 32 um2 for the X and Z mirror match
-XMDB DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches XMDA
-XMDC PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ turns DB up into a pfet gate
-XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 64 um2 for pfet match
+XMDA_1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: 32 um2 for the X and Z mirror match
+XMDA_2 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMDB_1 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: matches XMDA
+XMDB_2 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMDC_1 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: turns DB up into a pfet gate
+XMDC_2 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMPB_1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: 64 um2 for pfet match
+XMPB_2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
+XMPB_3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
+XMPB_4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
 
 * CLASS-AB X STAGE, K = 1
-XMXP X PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ copy of XMPB, sets K of the source half
-XMXN X DA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of XMDA, sets K of the sink half
+XMXP_1 X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMPB, sets K of the source half
+XMXP_2 X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
+XMXP_3 X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
+XMXP_4 X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMXN_1 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: copy of XMDA, sets K of the sink half
+XMXN_2 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 
 * Z MIRROR, alpha = 1
-XMZP Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ copy of XMXP, so alpha rests on identical devices
-XMZN Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of XMXN
+XMZP_1 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMXP, so alpha rests on identical devices
+XMZP_2 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
+XMZP_3 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
+XMZP_4 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMZN_1 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: copy of XMXN
+XMZN_2 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 
-* WIRE LOADS (estimate, delete once drawn)
-CWSN SN VSS 5f
-CWFA FA VSS 5f
-CWFB FB VSS 5f
-CWDA DA VSS 10f
-CWDB DB VSS 5f
-CWPB PB VSS 10f
-CWSP SP VSS 5f
 .ends ccii
