@@ -19,7 +19,7 @@ def fail(message):
 
 
 # SPLIT THE CONVEYOR
-def read_subckt(path, name):
+def read_subckt(path, name, needed=True):
     with open(path) as netlist:
         text = netlist.read()
     lines = []
@@ -41,30 +41,65 @@ def read_subckt(path, name):
             body.append(line)
             if key == ".ends":
                 return body
-    fail("no complete subcircuit %s in %s" % (name, path))
+    if needed or body is not None:
+        fail("no complete subcircuit %s in %s" % (name, path))
+    return None
 
 
-def split_conveyor(body):
+# The X-side drains of the N and P pairs, by net. An extracted conveyor keeps the schematic's
+# net names but renumbers its devices, so the pairs are found by these nets, never by name.
+PAIR_DRAINS = {"nfet": "FB", "pfet": "DB"}
+
+
+def fet_kind(words):
+    if not words or words[0][0].upper() not in "XM" or len(words) < 6:
+        return None
+    for kind in PAIR_DRAINS:
+        if re.search(kind, words[5], re.IGNORECASE):
+            return kind
+    return None
+
+
+def split_conveyor(body, name="ccii"):
     ports = body[0].split()[2:]
     if [port.upper() for port in ports] != ["VDD", "VSS", "Y", "X", "Z", "IB"]:
-        fail("unexpected ccii ports %s" % " ".join(ports))
-    x_node = ports[3]
-    split = [".subckt ccii_split %s %s %s %s XI %s %s" % (ports[0], ports[1], ports[2], x_node, ports[4], ports[5])]
-    gates = []
+        fail("unexpected %s ports %s" % (name, " ".join(ports)))
+    x_node = ports[3].upper()
+    split = [".subckt %s_split %s %s %s %s XI %s %s" % (name, ports[0], ports[1], ports[2], ports[3], ports[4], ports[5])]
+    moved = []
     for line in body[1:]:
         words = line.split()
-        is_fet = (words and words[0][0].upper() in "XM" and len(words) > 5
-                  and re.search(r"fet", words[5], re.IGNORECASE))
-        if is_fet and words[2] == x_node:
-            if x_node in (words[1], words[3], words[4]):
-                fail("device %s has X on more than its gate" % words[0])
+        kind = fet_kind(words)
+        if kind and words[2].upper() == x_node:
+            if x_node in (words[1].upper(), words[3].upper(), words[4].upper()):
+                fail("%s: device %s has X on more than its gate" % (name, words[0]))
+            # An extracted finger may list its source first, so the drain is either diffusion.
+            drain = PAIR_DRAINS[kind]
+            if drain not in (words[1].upper(), words[3].upper()):
+                fail("%s: device %s has its gate on X but no terminal on %s, the X-side drain of the %s pair"
+                     % (name, words[0], drain, kind))
             words[2] = "XI"
-            gates.append(words[0])
+            moved.append((words[0], kind))
             line = " ".join(words)
         split.append(line)
-    if len(gates) != 2:
-        fail("expected the two pair gates on X, found %d (%s)" % (len(gates), " ".join(gates)))
+    if not moved:
+        fail("%s: no device has its gate on X" % name)
+    for kind, drain in PAIR_DRAINS.items():
+        if not any(found == kind for _, found in moved):
+            fail("%s: no %s with its gate on X drains into %s" % (name, kind, drain))
     return split
+
+
+def split_netlist(path):
+    """Split subcircuits, and the subcircuit that each conveyor of the filter uses."""
+    # CCII1 runs on the variant ccii1 where the netlist has one; CCII2 and CCII3 are always ccii.
+    split = split_conveyor(read_subckt(path, "ccii"))
+    cells = {name: "ccii" for name in CONVEYORS}
+    variant = read_subckt(path, "ccii1", needed=False)
+    if variant:
+        split += split_conveyor(variant, "ccii1")
+        cells["ccii1"] = "ccii1"
+    return split, cells
 
 
 # DECKS
@@ -93,7 +128,7 @@ def load_lines(node, load):
     return []
 
 
-def write_deck(case, loads):
+def write_deck(case, loads, cells):
     deck = [
         "* Conveyor Y-to-X loop gain, %s loads" % case,
         ".include %s" % HEADER,
@@ -120,7 +155,7 @@ def write_deck(case, loads):
         node, load = loads[name]
         deck += [
             "* %s" % name.upper(),
-            "X%s VDD 0 VREF %s XI_%s VMID %s ccii_split" % (name, node, name, BIAS_PINS[name]),
+            "X%s VDD 0 VREF %s XI_%s VMID %s %s_split" % (name, node, name, BIAS_PINS[name], cells[name]),
             "VP_%s XI_%s %s dc 0 ac 0" % (name, name, node),
             "IP_%s 0 XI_%s dc 0 ac 0" % (name, name),
         ]
@@ -227,15 +262,15 @@ def phase_margin(frequencies, gains):
 def main():
     if not (HEADER and NETLIST):
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    body = read_subckt(NETLIST, "ccii")
+    split, cells = split_netlist(NETLIST)
     with open(os.path.join(RUN, "ccii_split.spice"), "w") as handle:
-        handle.write("\n".join(split_conveyor(body)) + "\n")
+        handle.write("\n".join(split) + "\n")
     with open(os.path.join(RUN, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     margins = {}
     for case, loads in (("filter", FILTER_LOADS), ("1pf", ONE_PF_LOADS)):
-        simulate(write_deck(case, loads))
+        simulate(write_deck(case, loads, cells))
         for range_on in RANGES:
             for name in CONVEYORS:
                 margins[case, range_on, name] = phase_margin(*loop_gain(case, range_on, name))

@@ -90,3 +90,82 @@ def test_bad_data_fails(tmp_path, monkeypatch, name):
         target.write_text((CASES / name).read_text())
     with pytest.raises(SystemExit):
         loop.read_data("filter", 1, "ccii1", "v")
+
+
+# SPLIT OF THE CONVEYOR
+ROOT = Path(__file__).resolve().parents[1]
+FINGERED = CASES / "ccii_fingered.spice"
+
+
+def gate_on_x(line):
+    words = line.split()
+    return len(words) > 5 and words[0][0] == "X" and words[2] == "X"
+
+
+def test_schematic_split_moves_the_two_pair_gates():
+    split, cells = loop.split_netlist(str(ROOT / "cells" / "ccii.spice"))
+    moved = [line.split()[0] for line in split if " XI " in line and not line.startswith(".subckt")]
+    assert moved == ["XMN2", "XMP2"]
+    assert cells == {"ccii1": "ccii", "ccii2": "ccii", "ccii3": "ccii"}
+
+
+def test_fingered_pair_is_split_finger_by_finger():
+    body = loop.read_subckt(str(FINGERED), "ccii")
+    split = loop.split_conveyor(body)
+    assert split[0] == ".subckt ccii_split VDD VSS Y X XI Z IB"
+    moved = [line.split()[0] for line in split[1:] if line.split()[2:3] == ["XI"]]
+    assert moved == ["X6", "X7", "X10", "X11", "X21", "X22", "X25", "X26"]
+    assert not any(gate_on_x(line) for line in split)
+    # The X stage and the wiring capacitance stay on X.
+    unchanged = [line for line in body[1:] if not gate_on_x(line)]
+    assert [line for line in split[1:] if line.split()[2:3] != ["XI"]] == unchanged
+    assert "Cw2 FB X 3.1e-16" in split and "X41 VSS DA X VSS" in " ".join(split)
+
+
+def test_wrong_drain_fails(capsys):
+    with pytest.raises(SystemExit):
+        loop.split_netlist(str(CASES / "ccii_wrong_drain.spice"))
+    assert "X10" in capsys.readouterr().err
+
+
+def fingered_with(tmp_path, change):
+    lines = FINGERED.read_text().splitlines()
+    path = tmp_path / "ccii.spice"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return str(path)
+
+
+def test_x_on_gate_and_drain_fails(tmp_path, capsys):
+    path = fingered_with(tmp_path, lambda lines: [line.replace("X7 FB X SN", "X7 X X SN") for line in lines])
+    with pytest.raises(SystemExit):
+        loop.split_netlist(path)
+    assert "X7 has X on more than its gate" in capsys.readouterr().err
+
+
+def test_no_device_on_x_fails(tmp_path, capsys):
+    path = fingered_with(tmp_path, lambda lines: [line for line in lines if not gate_on_x(line)])
+    with pytest.raises(SystemExit):
+        loop.split_netlist(path)
+    assert "no device has its gate on X" in capsys.readouterr().err
+
+
+def test_missing_p_pair_fails(tmp_path, capsys):
+    path = fingered_with(tmp_path, lambda lines: [line for line in lines if not (gate_on_x(line) and "pfet" in line)])
+    with pytest.raises(SystemExit):
+        loop.split_netlist(path)
+    assert "no pfet" in capsys.readouterr().err
+
+
+def test_ccii1_variant_serves_ccii1_alone(tmp_path):
+    def add_variant(lines):
+        return lines + [line.replace(".subckt ccii ", ".subckt ccii1 ").replace(".ends ccii", ".ends ccii1") for line in lines]
+    split, cells = loop.split_netlist(fingered_with(tmp_path, add_variant))
+    assert cells == {"ccii1": "ccii1", "ccii2": "ccii", "ccii3": "ccii"}
+    assert [line for line in split if line.startswith(".subckt")] == [
+        ".subckt ccii_split VDD VSS Y X XI Z IB", ".subckt ccii1_split VDD VSS Y X XI Z IB"]
+
+
+def test_missing_conveyor_fails(tmp_path):
+    path = fingered_with(tmp_path, lambda lines: [line.replace("ccii", "other") for line in lines])
+    with pytest.raises(SystemExit):
+        loop.split_netlist(path)
