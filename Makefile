@@ -4,8 +4,12 @@ BENCH ?= centre
 MAIN_BENCHES := centre tuning response tone supply
 PYTHON ?= python3
 SETUP := build/setup.stamp
+CROSSINGS := ss_cold_caplow ss_hot_caphigh ff_hot_lowv ff_cold_caphigh sf_lowv fs_lowv
+CROSSING_BENCHES := follow rz centre response
+MISMATCH_SAMPLES := 100
+SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup bench test rx-sweep plots clean
+.PHONY: all setup bench test rx-sweep plots crossings mismatch clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -42,6 +46,34 @@ rx-sweep: $(SETUP)
 plots: $(SETUP)
 	signoff sim $(CONFIG) response --corner typical
 	$(PYTHON) scripts/plot_response.py build/signoff/bandpass.sim.response/spec/response/typical doc/response.png
+
+# SHORTEST BENCHES AT THE CROSSINGS
+# One bench at one crossing per call. A failed run or a missed row is recorded in the table,
+# and the gathering step then exits non-zero.
+crossings: $(SETUP)
+	rm -rf build/crossings
+	@gyrator=; $(PYTHON) scripts/gather_runs.py has-bench signoff/gyrator.toml gyrator && gyrator=gyrator; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES) $$gyrator; do \
+			config=sim/crossings.toml; \
+			if [ $$bench = gyrator ]; then config=sim/gyrator_crossings.toml; fi; \
+			folder=build/crossings/$$corner/$$bench; \
+			mkdir -p $$folder; \
+			echo "$$bench at $$corner"; \
+			signoff sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$folder/run > $$folder/signoff.out 2>&1; \
+		done; \
+	done
+	$(PYTHON) scripts/gather_runs.py crossings build/crossings --corners sim/crossing_corners.toml \
+		--gyrator signoff/gyrator.toml --source "$(SOURCE)" -o doc/crossings.md
+
+# MISMATCH SAMPLES OF F0 AND Q, TYPICAL
+mismatch: $(SETUP)
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	-signoff sim $(CONFIG) centre response --corner typical --samples $(MISMATCH_SAMPLES) -j 2 \
+		--out build/mismatch/run > build/mismatch/signoff.out 2>&1
+	$(PYTHON) scripts/gather_runs.py mismatch build/mismatch --samples $(MISMATCH_SAMPLES) \
+		--source "$(SOURCE)" -o doc/mismatch.md
 
 clean:
 	rm -rf build
