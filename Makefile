@@ -5,7 +5,7 @@ MAIN_BENCHES := centre tuning response tone supply
 PYTHON ?= python3
 SETUP := build/setup.stamp
 
-.PHONY: all setup bench test rx-sweep plots clean
+.PHONY: all setup bench test rx-sweep q-margin plots clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -37,6 +37,17 @@ rx-sweep: $(SETUP)
 		cp build/signoff/bandpass.sim.follow/spec/follow/$$corner/rx_sweep.txt build/rx_sweep/$$corner.txt || exit 1; \
 	done
 	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
+
+# Q WITH 0.1 PF ON EACH INNER NODE, WORST CROSSING
+Q_MARGIN_RUN := signoff sim sim/q_margin.toml response --corner crossing --out build/q_margin/run
+q-margin: $(SETUP)
+	@mkdir -p build/q_margin
+	for cell in ccii ccii1; do \
+		$(PYTHON) scripts/q_margin.py cells $$cell cells/$$cell.spice build/q_margin/$$cell.spice || exit 1; \
+	done
+	$(Q_MARGIN_RUN)
+	$(PYTHON) scripts/q_margin.py report build/q_margin/run/spec/response/crossing/run.log \
+		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" > doc/q_margin.md
 
 # RESPONSE OF EVERY Q CODE, TYPICAL
 plots: $(SETUP)

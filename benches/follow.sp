@@ -4,7 +4,7 @@
 * CONVEYORS ON THEIR FILTER BIAS
 XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias
 VY Y 0 {vmid}
-XCCII1 VDD 0 Y X1 VMID IB1 ccii
+XCCII1 VDD 0 Y X1 VMID IB1 ccii1
 XCCII2 VDD 0 Y X2 VMID IB2 ccii
 XCCII3 VDD 0 Y X3 VMID IB3 ccii
 IX1 0 X1 dc 0

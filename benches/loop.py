@@ -10,6 +10,7 @@ HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 
 CONVEYORS = ("ccii1", "ccii2", "ccii3")
+CELLS = {"ccii1": "ccii1", "ccii2": "ccii", "ccii3": "ccii"}
 RANGES = (1, 0)
 
 
@@ -49,7 +50,7 @@ def split_conveyor(body):
     if [port.upper() for port in ports] != ["VDD", "VSS", "Y", "X", "Z", "IB"]:
         fail("unexpected ccii ports %s" % " ".join(ports))
     x_node = ports[3]
-    split = [".subckt ccii_split %s %s %s %s XI %s %s" % (ports[0], ports[1], ports[2], x_node, ports[4], ports[5])]
+    split = [".subckt %s_split %s %s %s %s XI %s %s" % (body[0].split()[1], ports[0], ports[1], ports[2], x_node, ports[4], ports[5])]
     gates = []
     for line in body[1:]:
         words = line.split()
@@ -98,7 +99,7 @@ def write_deck(case, loads):
         "* Conveyor Y-to-X loop gain, %s loads" % case,
         ".include %s" % HEADER,
         ".include %s" % NETLIST,
-        ".include ccii_split.spice",
+    ] + [".include %s_split.spice" % cell for cell in sorted(set(CELLS.values()))] + [
         "",
         "* SOURCES AS IN THE FIXTURE",
         ".param range_on=1",
@@ -120,7 +121,7 @@ def write_deck(case, loads):
         node, load = loads[name]
         deck += [
             "* %s" % name.upper(),
-            "X%s VDD 0 VREF %s XI_%s VMID %s ccii_split" % (name, node, name, BIAS_PINS[name]),
+            "X%s VDD 0 VREF %s XI_%s VMID %s %s_split" % (name, node, name, BIAS_PINS[name], CELLS[name]),
             "VP_%s XI_%s %s dc 0 ac 0" % (name, name, node),
             "IP_%s 0 XI_%s dc 0 ac 0" % (name, name),
         ]
@@ -227,9 +228,10 @@ def phase_margin(frequencies, gains):
 def main():
     if not (HEADER and NETLIST):
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    body = read_subckt(NETLIST, "ccii")
-    with open(os.path.join(RUN, "ccii_split.spice"), "w") as handle:
-        handle.write("\n".join(split_conveyor(body)) + "\n")
+    for cell in sorted(set(CELLS.values())):
+        body = read_subckt(NETLIST, cell)
+        with open(os.path.join(RUN, "%s_split.spice" % cell), "w") as handle:
+            handle.write("\n".join(split_conveyor(body)) + "\n")
     with open(os.path.join(RUN, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 

@@ -83,25 +83,47 @@ meas ac upper when gain=edge fall=1
 let q_2x_itune = f0/(upper - lower)
 print q_2x_itune
 
-* STEP RESPONSE, HIGH RANGE
+* STEP RESPONSE OF EVERY CODE, HIGH RANGE
 * The transient op starts with the logic pins low, so the tank rings after the range switch
 * at 1 us; the step waits 1 ms for that ring to die out.
 * The late window runs from 8 to 10 periods after the step, where Q = 7 leaves about 0.03.
+* An oscillating tank can still show a normal AC peak, so every code gets its own step.
 alterparam itune_scale=$itune
-reset
-save vout#branch
-tran 0.25u 1.3m 0 0.25u
-let out = i(vout)
-meas tran first_max max out from=1m to=1.025m
-meas tran first_min min out from=1m to=1.025m
-meas tran late_max max out from=1.2m to=1.25m
-meas tran late_min min out from=1.2m to=1.25m
-let decay_ratio = (late_max - late_min)/(first_max - first_min)
-print decay_ratio
+set decay_worst = 0
+foreach q1 0 1
+  foreach q0 0 1
+    let level = $q1*$supply
+    alterparam q1_level=$&level
+    let level = $q0*$supply
+    alterparam q0_level=$&level
+    reset
+    save vout#branch
+    tran 0.25u 1.3m 0 0.25u
+    let out = i(vout)
+    meas tran first_max max out from=1m to=1.025m
+    meas tran first_min min out from=1m to=1.025m
+    meas tran late_max max out from=1.2m to=1.25m
+    meas tran late_min min out from=1.2m to=1.25m
+    let decay = (late_max - late_min)/(first_max - first_min)
+    echo decay_code{$q1}{$q0} = $&decay
+    if decay gt $decay_worst
+      set decay_worst = $&decay
+    end
+    if $q1 = 1
+      if $q0 = 0
+        let decay_ratio = decay
+        print decay_ratio
+      end
+    end
+  end
+end
+echo decay_worst = $decay_worst
 
 * STEP RESPONSE, LOW RANGE
 * Windows scaled to 10 kHz: first cycle 0 to 100 us, late window 800 to 1000 us after the step.
 alterparam itune_scale=1
+alterparam q1_level=$supply
+alterparam q0_level=0
 alterparam range_level=0
 reset
 tran 1u 2.05m 0 1u

@@ -3,7 +3,7 @@
 
 * CCII1 ON ITS FILTER BIAS
 XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias
-XCCII1 VDD 0 VREF X Z IB1 ccii
+XCCII1 VDD 0 VREF X Z IB1 ccii1
 IX 0 X dc 0 ac 0
 CX X 0 1p
 VZ Z VMID dc 0 ac 0

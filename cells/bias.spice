@@ -42,9 +42,11 @@ XMVU VCAS VCAS VSTACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd
 XMVL VSTACK VSTACK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom shape at 2 units
 
 * IB1 AND IB2 LEGS
-* IB2 is four copies of the IB1 finger so the 4:1 ratio rests on identical devices.
-XMB1C IB1 VCAS B1BOT VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2 ad=1.9575 as=1.9575 pd=14.08 ps=14.08 $ cascode, same W/L as its bottom
-XMB1 B1BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 9 units, 54 um2 for about 1.3% match
+* IB1 is three fingers and IB2 four, all alike, so the 3:4 ratio rests on identical devices.
+XMB1C IB1 VCAS B1BOT VSS sky130_fd_pr__nfet_01v8 w=20.25 l=2 ad=5.8725 as=5.8725 pd=41.08 ps=41.08 $ cascode, same W/L as its bottom
+XMB11 B1BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 9 units, three fingers because CCII1 runs at K = 1/3
+XMB12 B1BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB2 finger
+XMB13 B1BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB2 finger
 XMB2C IB2 VCAS B2BOT VSS sky130_fd_pr__nfet_01v8 w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ cascode, same W/L as its bottom
 XMB21 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB1 finger
 XMB22 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB1 finger
@@ -52,10 +54,9 @@ XMB23 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 p
 XMB24 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB1 finger
 
 * IB3 LEG AND Q CODE
-* CCII3 is centred on the measured excess phase of the gyrator, which takes 17 units for Q near 5.
-XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=9.75 l=2 ad=2.8275 as=2.8275 pd=20.08 ps=20.08 $ cascode, same W/L as its bottom
-XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 9 units, always on
-XMB3B B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, always on
+* CCII3 is centred on the measured excess phase of the gyrator, which takes 9 units for Q near 5.
+XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ cascode, same W/L as its bottom
+XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 5 units, always on
 * Each code leg is a series stack of three reference fingers, so narrow and short devices stay out of the ratio.
 * A stack of three 13.5 um fingers gives 11% more than 3 units, so the stacks use the 12 um finger.
 XMS0 IB3 Q0B Q0LEG VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while Q0 low

@@ -1,7 +1,7 @@
 * Grounded inductor L = C1 Rx1 Rx2 at T, in parallel with Rx1
 
 .subckt gyrator VDD VSS VMID VREF T IB1 IB2
-XCCII1 VDD VSS VREF T A IB1 ccii
+XCCII1 VDD VSS VREF T A IB1 ccii1
 XCCII2 VDD VSS A VMID T IB2 ccii
 
 * C1, 3.0 pF drawn, an estimated 3.3 pF with the Y2 and Z1 ports
