@@ -29,7 +29,7 @@ XMN2_4 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 * The N pair keeps the whole tail while Y and X stay above VREFL. Below it the diverter takes
 * the tail and the P pair conducts, so no pfet needs headroom at mid-rail.
 XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit
-XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/8 at 1/16 of I_T: VREFL near 0.58 V at typical, 0.3 V below mid-rail
+XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/8 at 1/16 of I_T: VREFL 0.49 to 0.56 V across the corners, 0.3 V or more below mid-rail
 XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as one pair device
 XMPD_1 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: DC only
 XMPD_2 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
@@ -48,7 +48,7 @@ XMP2_4 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 
 * FOLDED SUMMING
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
-XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small
+XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
 XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
 XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
 XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4

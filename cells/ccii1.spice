@@ -1,0 +1,92 @@
+* CCII1: the conveyor with its X and Z mirrors at K = 1/3, Rx = 2 n UT / (K I_T)
+* IB1 is three times the IB of a K = 1 conveyor, so Rx is unchanged and every inner node
+* (FA, FB, DA, DB, PB) carries three times the current at a third of the impedance, which cuts
+* the gyrator's excess phase. Each mirror is 3:1 on identical fingers.
+
+.subckt ccii1 VDD VSS Y X Z IB
+
+* BIAS FROM IB
+* Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
+XMBP_1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
+XMBP_2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBL_1 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
+XMBL_2 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching
+
+* N PAIR AND TAIL
+XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: 4 units: I_T sets Rx, DC only so area is free
+XMTN_2 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMTN_3 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMTN_4 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMN1_1 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 fingers of 5: W/L 20 keeps 2x ITUNE of CCII2 in weak inversion
+XMN1_2 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 4
+XMN1_3 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 4
+XMN1_4 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of 4
+XMN2_1 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 fingers of 5: matches XMN1
+XMN2_2 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 4
+XMN2_3 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 4
+XMN2_4 FB X SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 4 of 4
+
+* TAIL DIVERTER TO THE P PAIR
+* The N pair keeps the whole tail while Y and X stay above VREFL. Below it the diverter takes
+* the tail and the P pair conducts, so no pfet needs headroom at mid-rail.
+XMRB RL IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit
+XMRL RL RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/8 at 1/16 of I_T: VREFL 0.49 to 0.56 V across the corners, 0.3 V or more below mid-rail
+XMDV PT RL SN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as one pair device
+XMPD_1 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: DC only
+XMPD_2 PT PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMPT_1 SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: copies XMPD, 1:1
+XMPT_2 SP PT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+
+* P PAIR
+XMP1_1 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of 10: off at mid-rail, takes over near VSS
+XMP1_2 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 4
+XMP1_3 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 3 of 4
+XMP1_4 DA Y SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 4 of 4
+XMP2_1 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of 10: matches XMP1
+XMP2_2 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 4
+XMP2_3 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 3 of 4
+XMP2_4 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 4 of 4
+
+* FOLDED SUMMING
+* The N pair drains sit near VDD, so the N pair follows up to the rail.
+XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
+XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMFB_1 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: matches XMFA
+XMFB_2 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
+XMFB_3 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
+XMFB_4 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+* Two 10 um devices in series stand for one 20 um device, whose model bin is broken at ss.
+XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 120 times the cascode density, leaves about 0.13 V on the fold sources
+XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the stack
+XMCS CP RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copies the VREFL leg
+XMCA_1 DA CP FA VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode, low impedance at FA
+XMCA_2 DA CP FA VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMCC_1 DB CP FB VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: matches XMCA
+XMCC_2 DB CP FB VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+
+* SUMMING DIODES
+XMDA_1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: 30 um2, each finger the unit of the 3:1 X and Z mirrors
+XMDA_2 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
+XMDA_3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMDB_1 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: matches XMDA
+XMDB_2 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
+XMDB_3 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMDC_1 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: turns DB up into a pfet gate, 1:1
+XMDC_2 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
+XMDC_3 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMPB_1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 fingers of 8: 48 um2, each finger the unit of the 3:1 mirrors
+XMPB_2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 3
+XMPB_3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 3
+
+* CLASS-AB X STAGE, K = 1/3
+XMXP X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of XMPB, K = 1/3 of the source half on identical fingers
+XMXN X DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMDA, K = 1/3 of the sink half
+
+* Z MIRROR, alpha = 1
+XMZP Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMXP, so alpha rests on identical devices
+XMZN Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMXN
+
+.ends ccii1
