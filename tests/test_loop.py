@@ -102,10 +102,11 @@ def gate_on_x(line):
     return len(words) > 5 and words[0][0] == "X" and words[2] == "X"
 
 
-def test_schematic_split_moves_the_two_pair_gates():
+def test_schematic_split_moves_every_pair_finger_on_x():
+    # The schematic is written finger by finger: four fingers in each pair device on X.
     split, cells = loop.split_netlist(str(ROOT / "cells" / "ccii.spice"))
     moved = [line.split()[0] for line in split if " XI " in line and not line.startswith(".subckt")]
-    assert moved == ["XMN2", "XMP2"]
+    assert moved == ["XMN2_%d" % finger for finger in range(1, 5)] + ["XMP2_%d" % finger for finger in range(1, 5)]
     assert cells == {"ccii1": "ccii", "ccii2": "ccii", "ccii3": "ccii"}
 
 
