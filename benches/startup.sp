@@ -10,7 +10,7 @@
 .option method=gear
 
 .control
-save v(xdut.xgyrator.a) v(in) vdd#branch
+save v(xdut.xgyrator.a) v(in) vdd#branch vout#branch
 tran 0.5u 3m 0 0.5u uic
 wrdata startup.txt v(xdut.xgyrator.a) v(in) i(vdd)
 
@@ -28,5 +28,16 @@ meas tran in_settle when in_error=1 fall=last
 meas tran idd_settle when idd_error=1 fall=last
 let settle_us = 1e6*max(max(a_settle, in_settle), idd_settle)
 print settle_us
+
+* OUTPUT DURING POWER-UP
+* Not a row. The largest output current after the ramp, and when it last leaves a 1 nA band.
+let out = i(vout)
+meas tran out_final avg out from=2.9m to=3m
+let out_dev = abs(out - out_final)
+meas tran out_peak max out_dev from=10u to=3m
+meas tran out_settle when out_dev=1n fall=last
+let out_peak_na = 1e9*out_peak
+let out_settle_us = 1e6*out_settle
+print out_peak_na out_settle_us
 .endc
 .end

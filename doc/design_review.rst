@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second time before the first transistor cut. Each finding below held for the plan. The table gives the failing case, how bad it was, what we changed, and the row, bench or run that shows the fix. Rows are those of ``signoff/bandpass.toml``; "pending" means the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, a second time before the first transistor cut, and a third time before the core was drawn. Each finding below held for the plan. The table gives the failing case, how bad it was, what we changed, and the row, bench or run that shows the fix. Rows are those of ``signoff/bandpass.toml``; "pending" means the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
    * - R2
      - A pfet input pair cannot conduct at mid-rail from 1.62 V, so a conveyor that relies on it doubles Rx at the slow corner and moves f0 with the supply.
      - serious
-     - The N pair carries the whole tail at mid-rail at every corner. Its tail is an nfet sink, and an nfet diverter on the N sources hands the tail to the P pair only when Y and X fall below an internal reference, 0.58 V at typical (see case 1 of the second review).
+     - The N pair carries the whole tail at mid-rail at every corner. Its tail is an nfet sink, and an nfet diverter on the N sources hands the tail to the P pair only when Y and X fall below an internal reference, 0.49 to 0.56 V across the corners (see case 1 of the second review).
      - tuning rows at the slow corner; supply_shift; Rx against the Y common mode at slow and fast (``make rx-sweep``, recorded in doc/rx_sweep.md)
    * - R3
      - CCII2's X current flows into the mid-rail. Where VMID also feeds the Y ports, its source impedance appears as a negative resistance in series with L and the filter oscillates above about 20 kOhm.
@@ -88,3 +88,59 @@ Second review
      - serious
      - The N pair is folded. Its drains sit about 0.15 V below VDD on pfet sources and pass the difference current through pfet cascodes into the summing diodes, so X follows Y to within 0.1 V of each rail.
      - follow_error at every corner
+
+Third review
+------------
+
+The third review read the first transistor cut and the revised plan for layout and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Q had almost no room for layout capacitance. 0.1 pF on each inner node of every conveyor gave Q = 9.1 at ss, 0 C, 1.62 V with cap low, and 0.3 pF made the tank oscillate.
+     - serious
+     - CCII1 is its own cell, ccii1, with its X and Z mirrors at K = 1/3 on identical fingers and three times the bias current, so its inner nodes sit at a third of the impedance with less gate area on DA and PB. The conveyors are drawn with short inner nodes and Q is re-centred on the extracted netlist.
+     - q_at_40k and step_decay on the extracted conveyors; the Q-margin run (``make q-margin``, recorded in doc/q_margin.md)
+   * - R10
+     - AC hides an oscillating tank, and only the default code was step-tested.
+     - serious
+     - The response bench steps every Q code and prints each decay ratio and the worst.
+     - step_decay_codes at every corner
+   * - R11
+     - The mid-rail source resistance is part of L, so f0 moves with it.
+     - serious
+     - The benches take the mid-rail resistance as a parameter (rmid, 10 kOhm by default). The model will take it from the bench, and the datasheet will give f0 against it.
+     - a run of the centre bench at 1 Ohm and 10 kOhm (README); model_f0_error and the datasheet curve are not built yet (pending)
+   * - R12
+     - Mirror copies whose drains follow VDD (XMBL, XMDC, XMZP) move I_T and K with the supply.
+     - serious
+     - Attacked in three recorded attempts (doc/design_notes.md). The X stage stays uncascoded.
+     - supply_shift (stretch)
+   * - R13
+     - The loop bench moved exactly two devices on X and broke on an extracted pair.
+     - serious
+     - The loop bench moves every device whose gate is on X and checks by net that each drains into FB or DB.
+     - loop_margin on the extracted conveyors; unit cases with a fingered and a wrong-drain netlist (tests/test_loop.py)
+   * - R14
+     - The planted circuit fault patched the gyrator, which no bench simulates once it is drawn.
+     - serious
+     - The circuit fault now inverts the range switch's gate in the bias block, which stays schematic. The layout fault is a patch of the drawing script with a build step.
+     - the faults check of both configurations
+   * - R15
+     - K below 1 in one drawn ccii charges all three conveyors and breaks the supply row.
+     - serious
+     - Only CCII1 runs at K = 1/3, as the cell ccii1 drawn by the same script.
+     - supply_current
+   * - R16
+     - A model on the plan's equations leaves out the load current returning through VMID and the VREF filter's coupling.
+     - serious
+     - The model will solve T and VMID together with the VREF filter.
+     - not built yet (pending, with the model)
+
