@@ -71,7 +71,7 @@ crossings: $(SETUP)
 			folder=build/crossings/$$corner/$$bench; \
 			mkdir -p $$folder; \
 			echo "$$bench at $$corner"; \
-			signoff sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$folder/run > $$folder/signoff.out 2>&1; \
+			signoff sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$folder/run > $$folder/signoff.out 2>&1 || true; \
 		done; \
 	done
 	$(PYTHON) scripts/gather_runs.py crossings build/crossings --corners sim/crossing_corners.toml \
