@@ -58,10 +58,37 @@ CCII_ROWS = [
 CCII_PORTS = ["VDD", "VSS", "Y", "X", "Z", "IB"]
 CCII_CHANNEL = ["FA", "FB", "DA", "DB", "PB", "SN", "PT", "CP", "RL", "BN", "Y", "X", "Z", "IB", "VDD", "VSS"]
 
-CONVEYORS = {"ccii": (CCII, CCII_ROWS)}
+# CCII1: X AND Z MIRRORS AT K = 1/3
+# The summing diodes keep three fingers, each the unit of a 3:1 mirror onto one X and one Z finger.
+CCII1_SUMMING = {
+    "XMDA": ("n", 5, 2, 3, "DA DA VSS", "nmirror"),
+    "XMXN": ("n", 5, 2, 1, "X DA VSS", "nmirror"),
+    "XMZN": ("n", 5, 2, 1, "Z DA VSS", "nmirror"),
+    "XMDB": ("n", 5, 2, 3, "DB DB VSS", "nturn"),
+    "XMDC": ("n", 5, 2, 3, "PB DB VSS", "nturn"),
+    "XMPB": ("p", 8, 2, 3, "PB PB VDD", "psum"),
+    "XMXP": ("p", 8, 2, 1, "X PB VDD", "psum"),
+    "XMZP": ("p", 8, 2, 1, "Z PB VDD", "psum"),
+}
+CCII1 = [(name, *CCII1_SUMMING[name]) if name in CCII1_SUMMING else (name, *rest) for name, *rest in CCII]
+
+# A finger plan puts X and Z one each side of the diode's middle finger, so K and alpha rest on neighbours.
+CCII1_ROWS = [
+    ("nref", "plain"),
+    ("npair", "pair"),
+    ("nmirror", "XMXN XMDA | XMDA | XMDA XMZN"),
+    ("nturn", "plain"),
+    ("psum", "XMXP XMPB | XMPB | XMPB XMZP"),
+    ("ppair", "pair"),
+    ("pcasc", "plain"),
+    ("pfold", "interleave"),
+    ("pbias", "plain"),
+]
+
+CONVEYORS = {"ccii": (CCII, CCII_ROWS), "ccii1": (CCII1, CCII1_ROWS)}
 
 # GYRATOR
-GYRATOR_CONVEYORS = {"CCII1": "ccii", "CCII2": "ccii"}
+GYRATOR_CONVEYORS = {"CCII1": "ccii1", "CCII2": "ccii"}
 GYRATOR_PINS = {
     "CCII1": {"VDD": "VDD", "VSS": "VSS", "Y": "VREF", "X": "T", "Z": "A", "IB": "IB1"},
     "CCII2": {"VDD": "VDD", "VSS": "VSS", "Y": "A", "X": "VMID", "Z": "T", "IB": "IB2"},
@@ -217,8 +244,26 @@ def orient(devices):
             for finger, (left, right) in zip(fingers, path)]
 
 
+def planned_islands(row_devices, plan):
+    """Islands from a finger plan: device names finger by finger, islands split by '|'."""
+    by_name = {device["name"]: device for device in row_devices}
+    islands = []
+    for part in plan.split("|"):
+        sequence = [dict(by_name[name], fingers=1) for name in part.split()]
+        fingers = orient(sequence)
+        if fingers is None:
+            raise SystemExit("finger plan %r: no turn shares diffusion" % part.strip())
+        islands.append((sequence[0]["width"], fingers))
+    for name, device in by_name.items():
+        if plan.split().count(name) != device["fingers"]:
+            raise SystemExit("finger plan %r does not hold %d fingers of %s" % (plan, device["fingers"], name))
+    return islands
+
+
 def islands_of(row_devices, style, rail):
     """Split a row into diffusion islands: lists of fingers that share diffusion."""
+    if style not in ("plain", "pair", "interleave"):
+        return planned_islands(row_devices, style)
     islands = []
     rest = row_devices
     if style in ("pair", "interleave"):
