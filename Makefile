@@ -3,13 +3,14 @@ CORNER ?= typical
 BENCH ?= centre
 MAIN_BENCHES := centre tuning response tone supply
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SETUP := build/setup.stamp
 CROSSINGS := ss_cold_caplow ss_hot_caphigh ff_hot_lowv ff_cold_caphigh sf_lowv fs_lowv
 CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup bench test rx-sweep q-margin plots crossings mismatch clean
+.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots crossings mismatch clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -24,12 +25,19 @@ $(SETUP): requirements.txt
 
 setup: $(SETUP)
 
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/gyrator.py
+
+layout-png:
+	$(PYTHON_EXE) layout/gyrator.py --png
+
 # ONE BENCH AT ONE CORNER
 bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CI CHECK
-test: $(SETUP)
+test: $(SETUP) layout
 	$(PYTHON) -m pytest -q tests
 	bash scripts/signoff_all.sh
 
