@@ -2,8 +2,9 @@
 
 * NOMINAL BIAS CURRENTS
 * From an operating point of the whole filter at typical, nominal ITUNE, high range and the default
-* Q code (centre bench fixture with .op, schematic netlists): IB1 84.6 nA, IB2 112.8 nA, IB3 27.8 nA.
-.param bias_scale=1 ib1_nominal=84.6n ib2_nominal=112.8n ib3_nominal=27.8n rmid=10k
+* Q code (the centre bench's fixture with .op, extracted gyrator and ccii, schematic bias): IB1 84.6 nA,
+* IB2 112.8 nA, IB3 32.6 nA.
+.param bias_scale=1 ib1_nominal=84.6n ib2_nominal=112.8n ib3_nominal=32.6n rmid=10k
 
 * SUPPLY AND MID-RAIL
 VDD VDD 0 {vdd}

@@ -54,9 +54,10 @@ XMB23 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 p
 XMB24 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB2 finger, alike to the IB1 fingers
 
 * IB3 LEG AND Q CODE
-* CCII3 is centred on the measured excess phase of the gyrator, which takes 9 units for Q near 5.
-XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ cascode, same W/L as its bottom
-XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 5 units, always on
+* CCII3 is centred on the excess phase of the extracted gyrator, which takes 10.5 units for Q near 4.7,
+* the middle of the Q window in 1/Q.
+XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=4.875 l=2 ad=1.41375 as=1.41375 pd=10.33 ps=10.33 $ cascode, same W/L as its bottom
+XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=9.75 l=4 ad=2.8275 as=2.8275 pd=20.08 ps=20.08 $ 6.5 units, always on
 * Each code leg is a series stack of three reference fingers, so narrow and short devices stay out of the ratio.
 * A stack of three 13.5 um fingers gives 11% more than 3 units, so the stacks use the 12 um finger.
 XMS0 IB3 Q0B Q0LEG VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while Q0 low

@@ -4,7 +4,8 @@
 XCCII1 VDD VSS VREF T A IB1 ccii1
 XCCII2 VDD VSS A VMID T IB2 ccii
 
-* C1, 3.0 pF drawn, about 3.3 pF with the Y2 and Z1 ports
-XC1A A VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XC1B A VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* C1, 2.6 pF drawn. The drawn node A adds about 0.2 pF of wiring and plate edge, and the
+* Y2 and Z1 ports add more, so the plates are sized for 40 kHz at typical on the extracted gyrator.
+XC1A A VSS sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
+XC1B A VSS sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
 .ends gyrator

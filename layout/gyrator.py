@@ -96,7 +96,7 @@ GYRATOR_PINS = {
 # CCII1's pins face CCII2's across the gap, so a net left of another here keeps the stubs apart.
 GYRATOR_GAP = ["VSS", "VDD", "VREF", "IB1", "A", "T", "IB2", "VMID"]
 GYRATOR_PORTS = ["VDD", "VSS", "VMID", "VREF", "T", "IB1", "IB2"]
-C1_PLATE = 27.2
+C1_PLATE = 25.4
 C1_TOP, C1_BOTTOM = "A", "VSS"
 
 # LAYERS
