@@ -51,15 +51,17 @@ rx-sweep: $(SETUP)
 	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
 
 # Q WITH 0.1 PF ON EACH INNER NODE, WORST CROSSING
+# The capacitors go into the extracted conveyors and gyrator, which every filter bench simulates.
 Q_MARGIN_RUN := signoff sim sim/q_margin.toml response --corner crossing --out build/q_margin/run
-q-margin: $(SETUP)
+q-margin: $(SETUP) layout
 	@mkdir -p build/q_margin
-	for cell in ccii ccii1; do \
-		$(PYTHON) scripts/q_margin.py cells $$cell cells/$$cell.spice build/q_margin/$$cell.spice || exit 1; \
+	signoff extract signoff/gyrator.toml
+	for cell in ccii ccii1 gyrator; do \
+		$(PYTHON) scripts/q_margin.py cells $$cell build/extracted/$$cell.spice build/q_margin/$$cell.spice || exit 1; \
 	done
 	$(Q_MARGIN_RUN)
 	$(PYTHON) scripts/q_margin.py report build/q_margin/run/spec/response/crossing/run.log \
-		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" > doc/q_margin.md
+		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" "extracted conveyors and gyrator" > doc/q_margin.md
 
 # RESPONSE OF EVERY Q CODE, TYPICAL
 plots: $(SETUP)
