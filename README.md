@@ -23,52 +23,64 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 
 ## Results
 
-The figures below come from one `signoff run signoff/bandpass.toml` on the schematic netlists (every block as transistors, with junction areas and estimated wire loads; the gyrator is not drawn yet). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run.
+The figures below come from `signoff sim signoff/bandpass.toml` runs of each bench at each corner with no mismatch, and a 30-sample run of the centre bench at typical. Every conveyor and the gyrator are simulated from their extracted layouts (capacitance only), and bias and C2 stay schematic, so signoff labels each row "on the schematic". Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run.
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| High range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 36 | 21.4 | 19.3 | 22.6 |
-| High range, f0 at 2 x ITUNE (kHz) | tuning | at least 44 | 74.9 | 68.4 | 78.9 |
-| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 9 | 5.84 | 5.19 | 6.19 |
-| Low range, f0 at 2 x ITUNE (kHz) | tuning | at least 11 | 21.4 | 19.3 | 22.6 |
-| f0 at nominal ITUNE (kHz) | centre | 38 to 42, typical | 40.38 | | |
-| Passband gain, 5 nA tone at 40 kHz (dB) | tone | -6 to 6 | 2.09 | 1.75 | 2.48 |
-| Q at 40 kHz, default code | response | 3.5 to 7 | 4.83 | 4.63 | 5.07 |
-| Step decay ratio | response | at most 0.1 | 0.0056 | 0.0045 | 0.0069 |
-| Conveyor loop phase margin, worst (deg) | loop | at least 45 | 90.4 | 90.6 | 90.5 |
-| Start-up settling (us) | startup | at most 1000 | 446 | 486 | 412 |
-| Supply current, high range (uA) | supply | at most 4.5, typical | 3.62 | | |
-| Output noise, 32 to 48 kHz (nA rms) | noise | at most 0.6, slow at 70 C | | 0.499 | |
-| HD3, 5 nA tone at 40 kHz (dBc) | tone | at most -36 | -86.8 | -88.6 | -78.8 |
-| f0 mismatch sigma/mean, 30 samples | centre | at most 0.03, typical | 0.0156 | | |
+| High range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 36 | 21.4 | 19.3 | 22.7 |
+| High range, f0 at 2 x ITUNE (kHz) | tuning | at least 44 | 73.9 | 67.6 | 78.0 |
+| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 9 | 5.90 | 5.23 | 6.27 |
+| Low range, f0 at 2 x ITUNE (kHz) | tuning | at least 11 | 21.4 | 19.3 | 22.7 |
+| f0 at nominal ITUNE (kHz) | centre | 38 to 42, typical | 40.08 | | |
+| Passband gain, 5 nA tone at 40 kHz (dB) | tone | -6 to 6 | -2.21 | -2.46 | -2.04 |
+| Q at 40 kHz, default code | response | 3.5 to 7 | 4.65 | 4.58 | 4.72 |
+| Step decay ratio | response | at most 0.1 | 0.0045 | 0.0042 | 0.0048 |
+| Conveyor loop phase margin, worst (deg) | loop | at least 45 | 91.4 | 91.6 | 91.4 |
+| Start-up settling (us) | startup | at most 1000 | 394 | 428 | 356 |
+| Supply current, high range (uA) | supply | at most 4.5, typical | 4.07 | | |
+| Output noise, 32 to 48 kHz (nA rms) | noise | at most 0.6, slow at 70 C | | 0.268 | |
+| HD3, 5 nA tone at 40 kHz (dBc) | tone | at most -36 | -91.2 | -92.1 | -78.4 |
+| f0 mismatch sigma/mean, 30 samples | centre | at most 0.03, typical | 0.0168 | | |
 | Model f0 error (%) | model | at most 3 | not built | | |
 | Dynamic range at 1% THD (dB), stretch | model | at least 26 | not built | | |
-| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | at most 2 | 6.67 | 7.83 | 5.73 |
+| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | at most 2 | 6.55 | 7.52 | 5.64 |
 
 Rows of our own, from the design review:
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | at most 50 | 26.2 | 20.2 | 31.4 |
-| Low range, f0 at nominal ITUNE (kHz) | tuning | 8 to 12.5 | 11.24 | 10.05 | 11.88 |
-| Low range, peak gain at nominal ITUNE (dB) | tuning | -6 to 6 | 0.73 | 0.05 | 1.35 |
-| Low range, step decay ratio | response | at most 0.1 | 0.0017 | 0.0022 | 0.0018 |
-| CCII1's Rz over its Rx at 40 kHz | rz | at least 100 | 148 | 147 | 148 |
+| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | at most 50 | 26.6 | 20.6 | 31.8 |
+| Low range, f0 at nominal ITUNE (kHz) | tuning | 8 to 12.5 | 11.28 | 10.07 | 11.97 |
+| Low range, peak gain at nominal ITUNE (dB) | tuning | -6 to 6 | -3.40 | -3.80 | -3.10 |
+| Worst step decay ratio of the four Q codes | response | at most 0.1 | 0.0179 | 0.0161 | 0.0197 |
+| Low range, step decay ratio | response | at most 0.1 | 0.0017 | 0.0029 | 0.0013 |
+| CCII1's Rz over its Rx at 40 kHz | rz | at least 100 | 130 | 130 | 129 |
+
+The drawn gyrator alone (`signoff run signoff/gyrator.toml`, bench gyrator) has its own two rows. Its bias currents are bench sources at half and twice their nominal values, with the filter's tank and CCII3 on T.
+
+| Row | Bench | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| f0 at 0.5 x the bias currents (kHz) | gyrator | at most 36 | 21.4 | 19.2 | 22.7 |
+| f0 at 2 x the bias currents (kHz) | gyrator | at least 44 | 73.8 | 67.3 | 78.2 |
 
 The same runs also printed these figures, which no row judges:
 
 | Figure | Bench | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ITUNE for 40 kHz (nA) | response | 99.0 | 110.1 | 93.2 |
-| Q of codes 00, 01, 10, 11 | response | 3.55, 4.32, 4.83, 6.42 | 3.45, 4.16, 4.63, 6.07 | 3.66, 4.49, 5.07, 6.88 |
-| Q at 2 x the tuned ITUNE | response | 4.85 | 4.64 | 5.05 |
-| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 48.3 | 47.2 | 50.0 |
+| ITUNE for 40 kHz (nA) | response | 99.8 | 110.9 | 93.7 |
+| Q of codes 00, 01, 10, 11 | response | 3.42, 4.15, 4.65, 6.20 | 3.40, 4.11, 4.58, 6.03 | 3.44, 4.19, 4.72, 6.39 |
+| Q at 2 x the tuned ITUNE | response | 4.55 | 4.46 | 4.63 |
+| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 47.5 | 46.8 | 48.8 |
 
 ![Current gain of every Q code, tuned to 40 kHz](doc/response.png)
 
-The plot comes from the response bench at typical on the schematic (`make plots`).
+The plot comes from the response bench at typical on the extracted conveyors and gyrator (`make plots`).
 
-The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.85 times the nominal f0 at 0.5 and 2 times ITUNE at typical. At the slow corner the nominal f0 is 36.6 kHz (centre bench run at slow, not a row), so the filter needs 110 nA of ITUNE there. We have not yet broken either cause down. The range rows hold with margin.
+![Floorplan of the gyrator](doc/layout.png)
+
+The floorplan shows the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and the two plates of C1 below (`make layout-png`).
+
+The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.84 times the nominal f0 at 0.5 and 2 times ITUNE at typical. At the slow corner the nominal f0 is 36.4 kHz (centre bench run at slow, not a row), so the filter needs 111 nA of ITUNE there. The range rows hold with margin.
 
 ## Ports
 
@@ -93,7 +105,7 @@ On a fresh machine:
 
 ```
 make        # installs the Python packages, then runs the main benches at typical and prints their figures
-make test   # the CI check: unit tests, then signoff run on every configuration in signoff/
+make test   # the CI check: the layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
 Other targets:
@@ -102,13 +114,17 @@ Other targets:
 make bench BENCH=response CORNER=slow   # one bench at one corner
 make rx-sweep                           # Rx against the Y common mode at slow and fast, into doc/rx_sweep.md
 make plots                              # the response plot, into doc/response.png
+make layout                             # the drawn cells ccii, ccii1 and gyrator, into build/gds/
+make layout-png                         # the floorplan, into doc/layout.png
+make q-margin                           # Q with 0.1 pF on every inner node at the worst crossing, into doc/q_margin.md
 ```
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: ccii, bias, gyrator, bandpass (hand-written SPICE) |
+| cells/ | one block a file: ccii, ccii1, bias, gyrator, bandpass (hand-written SPICE) |
+| layout/ | the klayout.db script that draws ccii, ccii1 and gyrator |
 | benches/ | ngspice decks, the shared fixture, and the loop command bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, their cases, and the planted faults |

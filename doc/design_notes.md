@@ -24,6 +24,13 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **VREF corner at 3.4 kHz** with 28 um plates. Now three 26 um plates, 3.97 kHz at typical.
 - **pfet replica for the VREF resistor rejected**: at 3 nA its |VGS| of 0.73 to 0.87 V would put its gate near VSS. The nfet replica at W/L 20 sits at 1.42 V at the slow corner and leaves 0.2 V across its pfet source.
 
+## Layout
+
+- **f0 at nominal ITUNE fell to 37.6 kHz on the extracted gyrator** (centre bench at typical, C1 as two 27.2 um plates), against 38.9 kHz on the schematic and the 38 kHz floor of the row. Node A carries 0.20 pF of extracted wiring capacitance, 0.15 pF of it to VSS, which the schematic had no longer counted once its wire loads were deleted. The plates are now 25.4 um (2.6 pF drawn), which gives 40.08 kHz in the same bench.
+- **Q above the middle of its window after the smaller C1.** The default code gave Q = 5.14, 5.05 and 5.22 (response bench at typical, slow and fast, extracted), against 4.67 in the middle of 3.5 to 7 in 1/Q. A smaller C1 lowers w0 L, so every damping term shrinks. The always-on IB3 leg XMB3 went from 5 to 6.5 units of ITUNE/32 (IB3 from 27.8 to 32.6 nA at typical), which gives 4.65, 4.58 and 4.72. The passband gain fell to -2.0 to -2.5 dB over the three corners with it.
+- **The Q-margin run dropped its added capacitors** once the filter configuration gave the conveyors their layout keys. The run's own schematic copies of ccii and ccii1 lost to the included layout keys, so it simulated the plain extracted cells and printed an ordinary result. The make target now extracts the cells, adds the capacitors to the extracted netlists (both conveyors of the flat gyrator too) and hands them over with `netlist` keys, which come before `layout`. The run's cells file includes the copies with 20 added capacitors.
+- **An extracted conveyor has one device per finger.** `signoff extract signoff/gyrator.toml` gives 73 devices in ccii, 67 in ccii1 and 142 in the flat gyrator, none with m, with the schematic's net names in lower case (xccii1_fa in the gyrator). The four pair dummies come out as shorted devices on their rail, and Magic gives one of them 98 um2 of source area in ccii1, which carries no current. Each finger is its own instance of the kit's device, so each takes its own threshold draw with the sigma of its own area, and the device's offset averages over its fingers. The schematic is written finger by finger at the same finger widths, so the two sample mismatch alike. An instance with m would share one draw among its copies. The loop bench found the fingers gated on X by net and ran at the three corners on the extracted conveyors.
+
 ## Benches
 
 - **Peak search failed in half the mismatch samples** of the centre bench: `meas ... when gain=peak` only hits where the interpolated curve crosses its own sampled maximum. The centre frequency is now the zero of the slope of the magnitude.
