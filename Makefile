@@ -3,13 +3,14 @@ CORNER ?= typical
 BENCH ?= centre
 MAIN_BENCHES := centre tuning response tone supply
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SETUP := build/setup.stamp
 CROSSINGS := ss_cold_caplow ss_hot_caphigh ff_hot_lowv ff_cold_caphigh sf_lowv fs_lowv
 CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup bench test rx-sweep q-margin plots crossings mismatch clean
+.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots crossings mismatch clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -24,12 +25,19 @@ $(SETUP): requirements.txt
 
 setup: $(SETUP)
 
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/gyrator.py
+
+layout-png:
+	$(PYTHON_EXE) layout/gyrator.py --png
+
 # ONE BENCH AT ONE CORNER
 bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CI CHECK
-test: $(SETUP)
+test: $(SETUP) layout
 	$(PYTHON) -m pytest -q tests
 	bash scripts/signoff_all.sh
 
@@ -43,15 +51,17 @@ rx-sweep: $(SETUP)
 	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
 
 # Q WITH 0.1 PF ON EACH INNER NODE, WORST CROSSING
+# The capacitors go into the extracted conveyors and gyrator, which every filter bench simulates.
 Q_MARGIN_RUN := signoff sim sim/q_margin.toml response --corner crossing --out build/q_margin/run
-q-margin: $(SETUP)
+q-margin: $(SETUP) layout
 	@mkdir -p build/q_margin
-	for cell in ccii ccii1; do \
-		$(PYTHON) scripts/q_margin.py cells $$cell cells/$$cell.spice build/q_margin/$$cell.spice || exit 1; \
+	signoff extract signoff/gyrator.toml
+	for cell in ccii ccii1 gyrator; do \
+		$(PYTHON) scripts/q_margin.py cells $$cell build/extracted/$$cell.spice build/q_margin/$$cell.spice || exit 1; \
 	done
 	$(Q_MARGIN_RUN)
 	$(PYTHON) scripts/q_margin.py report build/q_margin/run/spec/response/crossing/run.log \
-		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" > doc/q_margin.md
+		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" "extracted conveyors and gyrator" > doc/q_margin.md
 
 # RESPONSE OF EVERY Q CODE, TYPICAL
 plots: $(SETUP)
