@@ -7,11 +7,15 @@
 
 * BIAS FROM IB
 * Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
-XMBP_1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
-XMBP_2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
-XMBL_1 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
-XMBL_2 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBP_1 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
+XMBP_2 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBL_1 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
+XMBL_2 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
 XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching
+XMKP_1 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode of the IB diode, so XMBP's drain sits where XMBL's does
+XMKP_2 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMKL_1 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: copy of XMKP, holds XMBL's drain off VDD
+XMKL_2 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 
 * N PAIR AND TAIL
 XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: 4 units: I_T sets Rx, DC only so area is free
@@ -74,9 +78,15 @@ XMDA_3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps
 XMDB_1 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: matches XMDA
 XMDB_2 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
 XMDB_3 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
-XMDC_1 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: turns DB up into a pfet gate, 1:1
-XMDC_2 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
-XMDC_3 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMDC_1 DCD DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: turns DB up into a pfet gate, 1:1
+XMDC_2 DCD DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
+XMDC_3 DCD DB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMKD_1 PB KG DCD VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 fingers of 5: copy of XMDC, holds its drain at DB's voltage
+XMKD_2 PB KG DCD VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 3
+XMKD_3 PB KG DCD VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 3
+XMGP KG IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit for the XMKD gate
+XMGU KG KG KM VSS sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ at the density of XMKD
+XMGL KM KM VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ at the density of XMDB, so XMKD's source sits at DB
 XMPB_1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 fingers of 8: 48 um2, each finger the unit of the 3:1 mirrors
 XMPB_2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 3
 XMPB_3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 3
