@@ -52,7 +52,7 @@ XMP2_4 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 
 * FOLDED SUMMING
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
-XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
+XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T by W/L, 1.13 I_T simulated because l=4 conducts more than the l=8 diode; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
 XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
 XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
 XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
@@ -95,10 +95,12 @@ XMXN_1 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XMXN_2 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 
 * Z MIRROR, alpha = 1
-XMZP_1 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMXP, so alpha rests on identical devices
-XMZP_2 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
-XMZP_3 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
-XMZP_4 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMZP_1 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMXP, so alpha rests on identical devices; its cascode leaves alpha about 1% low
+XMZP_2 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
+XMZP_3 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
+XMZP_4 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMKZ_1 Z CP ZPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode at the density of XMCA, holds XMZP's drain off VDD while Z swings millivolts
+XMKZ_2 Z CP ZPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 XMZN_1 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: copy of XMXN
 XMZN_2 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 

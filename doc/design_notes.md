@@ -8,7 +8,19 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **f0 mismatch 3.65% with the transistor bias** (`signoff run`, 30 samples at typical), against 3%. Most of it came from the conveyor's own IB-to-tail path: a pfet pair of 20 um2 a device mirrors IB into the nfet reference, about 5% of current mismatch on its own. These devices carry only DC, so they are now 320 um2 (pfet) and 160 to 640 um2 (nfet). The same run then gave 1.86%.
 - **Q rose to 6.1 with 160 um fold sources.** Scaling the fold sources to the new long IB diode (W = 160, L = 8) put their drain junction and overlap capacitance on FA and FB, which raised the excess phase. They are now W = 80, L = 4 (the fold current still equals the tail, 462 against 464 nA in a lone-conveyor operating point), and CCII3 was re-centred to 17 units, which gave Q = 4.8 to 5.1 over the three corners.
 - **f0 at nominal ITUNE is 36.6 kHz at the slow corner** (centre bench at slow), 9% below typical, against the architecture's estimate of about 1.5%. The tuning rows still hold (68.4 kHz at twice ITUNE). Not broken down yet.
-- **f0 moves 6 to 8% from 1.62 to 1.98 V** (supply_shift bench, a stretch row at 2%). In a lone CCII1 at a fixed IB the tail current moves 3.4% and Rx 7.8% over that supply range, so most of it is in the conveyor's mirror ratio K, not in the bias. A longer cascode-bias device (more headroom on the fold sources, FA 0.13 V below VDD) left it at 7.1%. Not fixed yet.
+- **f0 moved 6 to 8% from 1.62 to 1.98 V** (supply_shift bench, a stretch row at 2%). An operating-point print of the whole filter at typical at 1.62, 1.8 and 1.98 V showed three mirror copies whose drains follow VDD while their diodes' do not. XMBL (IB into the nfet reference) had 1.17 to 1.53 V against the diode's 0.94 V, XMDC (DB turned up to PB) 0.70 to 1.06 V against DB's 0.46 V, and XMZP (the Z pull-up) 0.72 to 1.08 V against PB's 0.92 V. I_T moved 3.2% and the Z source half's gain 7%, most of it in XMDC. Fixed in the third of three attempts, all run on the schematic with `signoff sim signoff/bandpass.toml supply_shift --corner typical,slow,fast --samples 0`:
+  1. A longer cascode-bias device (more headroom on the fold sources, FA 0.13 V below VDD) left it at 7.1%.
+  2. XMBL and the IB diode XMBP each got a pfet cascode gated from CP (XMKL, XMKP), so both drains sit about 0.2 V below VDD and I_T is 4 IB at every supply. XMDC got an nfet cascode (XMKD, a copy of XMDC) whose gate comes from a quarter-unit leg of two nfet diodes at the densities of XMKD and XMDB (XMGP, XMGU, XMGL), which holds XMDC's drain within 3 mV of DB. The shift fell below 1.2%, but f0 at nominal ITUNE fell from 38.9 to 36.5 kHz at typical, under the specification's 38 kHz, so this step alone could not be kept. The old ratios above 1 (I_T at 4.15 IB, the Z source half at 1.08) had been part of the centring.
+  3. As attempt two, with a pfet cascode on XMZP gated from CP (XMKZ), and C1 re-centred from two 27.2 um plates to two 24 um plates. Kept.
+
+  | Run | Typical | Slow | Fast | f0 at nominal ITUNE, typical |
+  |---|---|---|---|---|
+  | before | 6.54% | 7.52% | 5.64% | 38.9 kHz |
+  | attempt two | 0.96% | 1.17% | 0.85% | 36.5 kHz |
+  | attempt three | 0.73% | 1.00% | 0.61% | 40.4 kHz |
+
+  With attempt three every other row that was run still holds on the schematic: at typical, slow and fast follow_error (17.0, 17.6, 15.8 mV), Q (5.30, 5.31, 5.33), step_decay_codes (at most 0.033), loop_margin (92.8 deg), startup (415 and 450 us at typical and slow), the tuning, passband_gain, output_noise, hd3 and rz1_ratio rows; at typical supply_current (4.37 uA) and f0_mismatch (0.0159 over 30 samples). The remaining 0.7% was not broken down. The uncascoded X stage still moves Rx by about 3.5% over the supply range, which enters f0 through R_MID and the tank's loss.
+- **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), mostly through the higher Q. Trimming the fold sources back to I_T would return most of the current and is not done yet.
 - **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
