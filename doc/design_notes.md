@@ -20,7 +20,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
   | attempt three | 0.73% | 1.00% | 0.61% | 40.4 kHz |
 
   With attempt three every other row that was run still holds on the schematic: at typical, slow and fast follow_error (17.0, 17.6, 15.8 mV), Q (5.30, 5.31, 5.33), step_decay_codes (at most 0.033), loop_margin (92.8 deg), startup (415 and 450 us at typical and slow), the tuning, passband_gain, output_noise, hd3 and rz1_ratio rows; at typical supply_current (4.37 uA) and f0_mismatch (0.0159 over 30 samples). The remaining 0.7% was not broken down. The uncascoded X stage still moves Rx by about 3.5% over the supply range, which enters f0 through R_MID and the tank's loss.
-- **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), mostly through the higher Q. Trimming the fold sources back to I_T would return most of the current and is not done yet.
+- **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), which was not broken down. Trimming the fold sources back to I_T would return most of the current and is not done yet.
 - **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
