@@ -5,11 +5,15 @@
 
 * BIAS FROM IB
 * Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
-XMBP_1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
-XMBP_2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
-XMBL_1 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
-XMBL_2 BN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBP_1 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
+XMBP_2 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
+XMBL_1 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
+XMBL_2 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
 XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching
+XMKP_1 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode of the IB diode, so XMBP's drain sits where XMBL's does
+XMKP_2 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+XMKL_1 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: copy of XMKP, holds XMBL's drain off VDD
+XMKL_2 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 
 * N PAIR AND TAIL
 XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: 4 units: I_T sets Rx, DC only so area is free
@@ -48,14 +52,14 @@ XMP2_4 DB X SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 
 * FOLDED SUMMING
 * The N pair drains sit near VDD, so the N pair follows up to the rail.
-XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: I_S = I_T; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
-XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
-XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
-XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
-XMFB_1 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: matches XMFA
-XMFB_2 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
-XMFB_3 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
-XMFB_4 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMFA_1 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ 4 fingers of 17.5: I_S = I_T, 12% under the diode's W/L because l=4 conducts more than the cascoded l=8 diode; half the diode's length keeps the drain load on FA small; only 0.10 V of drain headroom at slow
+XMFA_2 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 2 of 4
+XMFA_3 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 3 of 4
+XMFA_4 FA IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 4 of 4
+XMFB_1 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ 4 fingers of 17.5: matches XMFA
+XMFB_2 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 2 of 4
+XMFB_3 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 3 of 4
+XMFB_4 FB IB VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ finger 4 of 4
 * Two 10 um devices in series stand for one 20 um device, whose model bin is broken at ss.
 XMCB CP CP CM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 120 times the cascode density, leaves about 0.13 V on the fold sources
 XMCT CM CP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ upper half of the stack
@@ -70,8 +74,13 @@ XMDA_1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMDA_2 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 XMDB_1 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: matches XMDA
 XMDB_2 DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
-XMDC_1 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: turns DB up into a pfet gate
-XMDC_2 PB DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMDC_1 DCD DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: turns DB up into a pfet gate
+XMDC_2 DCD DB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMKD_1 PB KG DCD VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: copy of XMDC, holds its drain at DB's voltage
+XMKD_2 PB KG DCD VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
+XMGP KG IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter unit for the XMKD gate
+XMGU KG KG KM VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at the density of XMKD
+XMGL KM KM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at the density of XMDB, so XMKD's source sits at DB
 XMPB_1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: 64 um2 for pfet match
 XMPB_2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
 XMPB_3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
@@ -86,10 +95,12 @@ XMXN_1 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XMXN_2 X DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 
 * Z MIRROR, alpha = 1
-XMZP_1 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMXP, so alpha rests on identical devices
-XMZP_2 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
-XMZP_3 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
-XMZP_4 Z PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMZP_1 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 fingers of 8: copy of XMXP, so alpha rests on identical devices; its cascode leaves alpha about 1% low
+XMZP_2 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 4
+XMZP_3 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 4
+XMZP_4 ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 4 of 4
+XMKZ_1 Z CP ZPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode at the density of XMCA, holds XMZP's drain off VDD while Z swings millivolts
+XMKZ_2 Z CP ZPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
 XMZN_1 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 fingers of 8: copy of XMXN
 XMZN_2 Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 2 of 2
 

@@ -15,6 +15,8 @@ CCII = [
     ("XMTN", "n", 20, 8, 4, "SN BN VSS", "nref"),
     ("XMRL", "n", 0.5, 4, 1, "RL RL VSS", "nref"),
     ("XMCS", "n", 0.5, 4, 1, "CP RL VSS", "nref"),
+    ("XMGU", "n", 2, 2, 1, "KG KG KM", "nref"),
+    ("XMGL", "n", 2, 2, 1, "KM KM VSS", "nref"),
     ("XMDV", "n", 20, 1, 1, "PT RL SN", "nref"),
     ("XMN1", "n", 5, 1, 4, "FA Y SN", "npair"),
     ("XMN2", "n", 5, 1, 4, "FB X SN", "npair"),
@@ -22,23 +24,28 @@ CCII = [
     ("XMDA", "n", 8, 2, 2, "DA DA VSS", "nsum"),
     ("XMZN", "n", 8, 2, 2, "Z DA VSS", "nsum"),
     ("XMDB", "n", 8, 2, 2, "DB DB VSS", "nsum"),
-    ("XMDC", "n", 8, 2, 2, "PB DB VSS", "nsum"),
+    ("XMDC", "n", 8, 2, 2, "DCD DB VSS", "nsum"),
+    ("XMKD", "n", 8, 2, 2, "PB KG DCD", "nsum"),
     ("XMXP", "p", 8, 2, 4, "X PB VDD", "psum"),
     ("XMPB", "p", 8, 2, 4, "PB PB VDD", "psum"),
-    ("XMZP", "p", 8, 2, 4, "Z PB VDD", "psum"),
+    ("XMZP", "p", 8, 2, 4, "ZPD PB VDD", "psum"),
     ("XMP1", "p", 10, 1, 4, "DA Y SP", "ppair"),
     ("XMP2", "p", 10, 1, 4, "DB X SP", "ppair"),
     ("XMPT", "p", 10, 2, 2, "SP PT VDD", "ppair"),
     ("XMPD", "p", 10, 2, 2, "PT PT VDD", "ppair"),
     ("XMCA", "p", 10, 1, 2, "DA CP FA", "pcasc"),
     ("XMCC", "p", 10, 1, 2, "DB CP FB", "pcasc"),
+    ("XMKP", "p", 10, 1, 2, "IB CP BPD", "pcasc"),
+    ("XMKL", "p", 10, 1, 2, "BN CP BLD", "pcasc"),
+    ("XMKZ", "p", 10, 1, 2, "Z CP ZPD", "pcasc"),
     ("XMCB", "p", 0.42, 10, 1, "CP CP CM", "pcasc"),
     ("XMCT", "p", 0.42, 10, 1, "CM CP VDD", "pcasc"),
-    ("XMFA", "p", 20, 4, 4, "FA IB VDD", "pfold"),
-    ("XMFB", "p", 20, 4, 4, "FB IB VDD", "pfold"),
-    ("XMBP", "p", 20, 8, 2, "IB IB VDD", "pbias"),
-    ("XMBL", "p", 20, 8, 2, "BN IB VDD", "pbias"),
+    ("XMFA", "p", 17.5, 4, 4, "FA IB VDD", "pfold"),
+    ("XMFB", "p", 17.5, 4, 4, "FB IB VDD", "pfold"),
+    ("XMBP", "p", 20, 8, 2, "BPD IB VDD", "pbias"),
+    ("XMBL", "p", 20, 8, 2, "BLD IB VDD", "pbias"),
     ("XMRB", "p", 10, 8, 1, "RL IB VDD", "pbias"),
+    ("XMGP", "p", 10, 8, 1, "KG IB VDD", "pbias"),
 ]
 
 # ROWS, BOTTOM TO TOP
@@ -56,21 +63,26 @@ CCII_ROWS = [
 
 # Channel order from the rows outwards: inner nodes nearest, so their wires stay short.
 CCII_PORTS = ["VDD", "VSS", "Y", "X", "Z", "IB"]
-CCII_CHANNEL = ["FA", "FB", "DA", "DB", "PB", "SN", "PT", "CP", "RL", "BN", "Y", "X", "Z", "IB", "VDD", "VSS"]
+CCII_CHANNEL = ["FA", "FB", "DA", "DB", "PB", "SN", "PT", "CP", "RL", "BN", "DCD", "KG", "KM", "ZPD", "BPD", "BLD", "Y", "X", "Z", "IB", "VDD", "VSS"]
 
 # CCII1: X AND Z MIRRORS AT K = 1/3
 # The summing diodes keep three fingers, each the unit of a 3:1 mirror onto one X and one Z finger.
-CCII1_SUMMING = {
+# The XMKD gate leg and the Z cascode follow the smaller diode and the single Z finger.
+CCII1_OWN = {
     "XMDA": ("n", 5, 2, 3, "DA DA VSS", "nmirror"),
     "XMXN": ("n", 5, 2, 1, "X DA VSS", "nmirror"),
     "XMZN": ("n", 5, 2, 1, "Z DA VSS", "nmirror"),
     "XMDB": ("n", 5, 2, 3, "DB DB VSS", "nturn"),
-    "XMDC": ("n", 5, 2, 3, "PB DB VSS", "nturn"),
+    "XMDC": ("n", 5, 2, 3, "DCD DB VSS", "nturn"),
+    "XMKD": ("n", 5, 2, 3, "PB KG DCD", "nturn"),
+    "XMGU": ("n", 1.75, 2, 1, "KG KG KM", "nref"),
+    "XMGL": ("n", 1.75, 2, 1, "KM KM VSS", "nref"),
     "XMPB": ("p", 8, 2, 3, "PB PB VDD", "psum"),
     "XMXP": ("p", 8, 2, 1, "X PB VDD", "psum"),
-    "XMZP": ("p", 8, 2, 1, "Z PB VDD", "psum"),
+    "XMZP": ("p", 8, 2, 1, "ZPD PB VDD", "psum"),
+    "XMKZ": ("p", 10, 1, 1, "Z CP ZPD", "pcasc"),
 }
-CCII1 = [(name, *CCII1_SUMMING[name]) if name in CCII1_SUMMING else (name, *rest) for name, *rest in CCII]
+CCII1 = [(name, *CCII1_OWN[name]) if name in CCII1_OWN else (name, *rest) for name, *rest in CCII]
 
 # A finger plan puts X and Z one each side of the diode's middle finger, so K and alpha rest on neighbours.
 CCII1_ROWS = [
@@ -96,7 +108,7 @@ GYRATOR_PINS = {
 # CCII1's pins face CCII2's across the gap, so a net left of another here keeps the stubs apart.
 GYRATOR_GAP = ["VSS", "VDD", "VREF", "IB1", "A", "T", "IB2", "VMID"]
 GYRATOR_PORTS = ["VDD", "VSS", "VMID", "VREF", "T", "IB1", "IB2"]
-C1_PLATE = 25.4
+C1_PLATE = 23.2
 C1_TOP, C1_BOTTOM = "A", "VSS"
 
 # LAYERS
