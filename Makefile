@@ -26,10 +26,10 @@ $(SETUP): requirements.txt
 setup: $(SETUP)
 
 # LAYOUT
-layout:
+layout: $(SETUP)
 	$(PYTHON_EXE) layout/gyrator.py
 
-layout-png:
+layout-png: $(SETUP)
 	$(PYTHON_EXE) layout/gyrator.py --png
 
 # ONE BENCH AT ONE CORNER
@@ -64,8 +64,8 @@ q-margin: $(SETUP) layout
 		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" "extracted conveyors and gyrator" > doc/q_margin.md
 
 # RESPONSE OF EVERY Q CODE, TYPICAL
-plots: $(SETUP)
-	signoff sim $(CONFIG) response --corner typical
+plots: $(SETUP) layout
+	signoff sim $(CONFIG) response --corner typical --samples 0
 	$(PYTHON) scripts/plot_response.py build/signoff/bandpass.sim.response/spec/response/typical doc/response.png
 
 # SHORTEST BENCHES AT THE CROSSINGS
