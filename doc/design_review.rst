@@ -81,8 +81,8 @@ Second review
    * - 3
      - No bench used the extracted gyrator, so every row could pass on the schematic alone.
      - serious
-     - The gyrator is not drawn yet. Once it is, it gets a configuration of kind analog and its extracted netlist replaces the schematic in every filter bench.
-     - not built yet (pending)
+     - The conveyors and the gyrator are drawn by one klayout.db script. The gyrator has a configuration of kind analog, and the extracted conveyors and gyrator replace their schematics in every filter bench.
+     - every filter row; the gyrator's two rows, DRC and LVS (signoff/gyrator.toml); scripts/check_extracted.py in CI
    * - 4
      - N-pair drains on pfet diodes sit 0.8 to 0.95 V below VDD, so the conveyor stops following near VDD.
      - serious
@@ -121,8 +121,8 @@ The third review read the first transistor cut and the revised plan for layout a
    * - R12
      - Mirror copies whose drains follow VDD (XMBL, XMDC, XMZP) move I_T and K with the supply.
      - serious
-     - Attacked in three recorded attempts (doc/design_notes.md). The X stage stays uncascoded.
-     - supply_shift (stretch)
+     - Cascodes on the IB diode and its copy (XMKP, XMKL), on the Z pull-up (XMKZ), and on XMDC with its gate from a leg that holds its drain at DB (XMKD), found in three recorded attempts (doc/design_notes.md). The X stage stays uncascoded.
+     - supply_shift (stretch), 0.59 to 0.91% over the three corners on the extracted conveyors
    * - R13
      - The loop bench moved exactly two devices on X and broke on an extracted pair.
      - serious

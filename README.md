@@ -1,6 +1,6 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 3.6 uA from 1.8 V at typical (supply bench). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.1 uA from 1.8 V at typical (supply bench, extracted). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion.
 
 ```
           ITUNE  IREF  RANGE  Q1  Q0         VMID
@@ -23,54 +23,61 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 
 ## Results
 
-The figures below come from `signoff sim signoff/bandpass.toml` runs of each bench at each corner with no mismatch, and a 30-sample run of the centre bench at typical. Every conveyor and the gyrator are simulated from their extracted layouts (capacitance only), and bias and C2 stay schematic, so signoff labels each row "on the schematic". Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run.
+The figures below come from one `signoff run signoff/bandpass.toml` on commit 09bb5fe, with no mismatch except the 30-sample row. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only), and bias and C2 run from their schematics. signoff labels each row "on the schematic" because bias has no layout. The runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. The Netlist column says where each figure came from.
 
-| Row | Bench | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| High range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 36 | 21.4 | 19.3 | 22.7 |
-| High range, f0 at 2 x ITUNE (kHz) | tuning | at least 44 | 73.9 | 67.6 | 78.0 |
-| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | at most 9 | 5.90 | 5.23 | 6.27 |
-| Low range, f0 at 2 x ITUNE (kHz) | tuning | at least 11 | 21.4 | 19.3 | 22.7 |
-| f0 at nominal ITUNE (kHz) | centre | 38 to 42, typical | 40.08 | | |
-| Passband gain, 5 nA tone at 40 kHz (dB) | tone | -6 to 6 | -2.21 | -2.46 | -2.04 |
-| Q at 40 kHz, default code | response | 3.5 to 7 | 4.65 | 4.58 | 4.72 |
-| Step decay ratio | response | at most 0.1 | 0.0045 | 0.0042 | 0.0048 |
-| Conveyor loop phase margin, worst (deg) | loop | at least 45 | 91.4 | 91.6 | 91.4 |
-| Start-up settling (us) | startup | at most 1000 | 394 | 428 | 356 |
-| Supply current, high range (uA) | supply | at most 4.5, typical | 4.07 | | |
-| Output noise, 32 to 48 kHz (nA rms) | noise | at most 0.6, slow at 70 C | | 0.268 | |
-| HD3, 5 nA tone at 40 kHz (dBc) | tone | at most -36 | -91.2 | -92.1 | -78.4 |
-| f0 mismatch sigma/mean, 30 samples | centre | at most 0.03, typical | 0.0168 | | |
-| Model f0 error (%) | model | at most 3 | not built | | |
-| Dynamic range at 1% THD (dB), stretch | model | at least 26 | not built | | |
-| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | at most 2 | 6.55 | 7.52 | 5.64 |
+| Row | Bench | Netlist | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|---|
+| High range, f0 at 0.5 x ITUNE (kHz) | tuning | extracted | at most 36 | 21.1 | 20.0 | 21.4 |
+| High range, f0 at 2 x ITUNE (kHz) | tuning | extracted | at least 44 | 75.7 | 72.1 | 77.1 |
+| Low range, f0 at 0.5 x ITUNE (kHz) | tuning | extracted | at most 9 | 5.63 | 5.25 | 5.72 |
+| Low range, f0 at 2 x ITUNE (kHz) | tuning | extracted | at least 11 | 21.1 | 20.0 | 21.4 |
+| f0 at nominal ITUNE (kHz) | centre | extracted | 38 to 42, typical | 40.31 | | |
+| Passband gain, 5 nA tone at 40 kHz (dB) | tone | extracted | -6 to 6 | -0.93 | -1.05 | -0.85 |
+| Q at 40 kHz, default code | response | extracted | 3.5 to 7 | 4.74 | 4.70 | 4.79 |
+| Step decay ratio | response | extracted | at most 0.1 | 0.0051 | 0.0049 | 0.0053 |
+| Conveyor loop phase margin, worst (deg) | loop | extracted | at least 45 | 91.0 | 90.9 | 91.1 |
+| Start-up settling (us) | startup | extracted | at most 1000 | 394 | 415 | 366 |
+| Supply current, high range (uA) | supply | extracted | at most 4.5, typical | 4.07 | | |
+| Output noise, 32 to 48 kHz (nA rms) | noise | extracted | at most 0.6, slow at 70 C | | 0.306 | |
+| HD3, 5 nA tone at 40 kHz (dBc) | tone | extracted | at most -36 | -91.2 | -92.0 | -79.4 |
+| f0 mismatch sigma/mean, 30 samples | centre | extracted | at most 0.03, typical | 0.0171 | | |
+| Model f0 error (%) | model | | at most 3 | not built | | |
+| Dynamic range at 1% THD (dB), stretch | model | | at least 26 | not built | | |
+| f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | extracted | at most 2 | 0.70 | 0.91 | 0.59 |
 
 Rows of our own, from the design review:
 
-| Row | Bench | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | at most 50 | 26.6 | 20.6 | 31.8 |
-| Low range, f0 at nominal ITUNE (kHz) | tuning | 8 to 12.5 | 11.28 | 10.07 | 11.97 |
-| Low range, peak gain at nominal ITUNE (dB) | tuning | -6 to 6 | -3.40 | -3.80 | -3.10 |
-| Worst step decay ratio of the four Q codes | response | at most 0.1 | 0.0179 | 0.0161 | 0.0197 |
-| Low range, step decay ratio | response | at most 0.1 | 0.0017 | 0.0029 | 0.0013 |
-| CCII1's Rz over its Rx at 40 kHz | rz | at least 100 | 130 | 130 | 129 |
+| Row | Bench | Netlist | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|---|
+| Y-to-X error, Y from 0.1 V to VDD - 0.1 V (mV) | follow | extracted, each conveyor | at most 50 | 15.9 | 16.4 | 14.7 |
+| Low range, f0 at nominal ITUNE (kHz) | tuning | extracted | 8 to 12.5 | 10.94 | 10.27 | 11.11 |
+| Low range, peak gain at nominal ITUNE (dB) | tuning | extracted | -6 to 6 | -2.47 | -2.81 | -2.31 |
+| Worst step decay ratio of the four Q codes | response | extracted | at most 0.1 | 0.0176 | 0.0166 | 0.0186 |
+| Low range, step decay ratio | response | extracted | at most 0.1 | 0.0020 | 0.0025 | 0.0020 |
+| CCII1's Rz over its Rx at 40 kHz | rz | extracted ccii1 | at least 100 | 149 | 152 | 145 |
 
-The drawn gyrator alone (`signoff run signoff/gyrator.toml`, bench gyrator) has its own two rows. Its bias currents are bench sources at half and twice their nominal values, with the filter's tank and CCII3 on T.
+The drawn gyrator alone has its own configuration (`signoff run signoff/gyrator.toml`, which ends in SIGNOFF PASS on the same commit: DRC, LVS, extraction, both rows and the planted layout fault). Its bench feeds IB1 and IB2 from bench sources at half and twice their nominal values (84.6 and 112.8 nA at typical), with the filter's tank and CCII3 on T.
 
-| Row | Bench | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| f0 at 0.5 x the bias currents (kHz) | gyrator | at most 36 | 21.4 | 19.2 | 22.7 |
-| f0 at 2 x the bias currents (kHz) | gyrator | at least 44 | 73.8 | 67.3 | 78.2 |
+| Row | Bench | Netlist | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|---|
+| f0 at 0.5 x the bias currents (kHz) | gyrator | extracted | at most 36 | 21.1 | 19.9 | 21.4 |
+| f0 at 2 x the bias currents (kHz) | gyrator | extracted | at least 44 | 75.7 | 71.8 | 77.2 |
 
 The same runs also printed these figures, which no row judges:
 
 | Figure | Bench | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ITUNE for 40 kHz (nA) | response | 99.8 | 110.9 | 93.7 |
-| Q of codes 00, 01, 10, 11 | response | 3.42, 4.15, 4.65, 6.20 | 3.40, 4.11, 4.58, 6.03 | 3.44, 4.19, 4.72, 6.39 |
-| Q at 2 x the tuned ITUNE | response | 4.55 | 4.46 | 4.63 |
-| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 47.5 | 46.8 | 48.8 |
+| ITUNE for 40 kHz (nA) | response | 99.2 | 104.6 | 97.6 |
+| Q of codes 00, 01, 10, 11 | response | 3.54, 4.26, 4.74, 6.17 | 3.53, 4.24, 4.70, 6.07 | 3.55, 4.29, 4.79, 6.30 |
+| Q at 2 x the tuned ITUNE | response | 4.78 | 4.77 | 4.84 |
+| Loop phase margin with 1 pF alone at X, worst (deg) | loop | 45.6 | 44.1 | 47.6 |
+| Largest output excursion after power-up (nA) | startup | 424 | 526 | 295 |
+| Output within 1 nA of its final value (us) | startup | 414 | 446 | 385 |
+
+Runs outside CI, recorded in doc/ with the run that made them:
+- Q with 0.1 pF added on every inner node of every conveyor at ss, 0 C, 1.62 V with cap low (doc/q_margin.md, `make q-margin`, extracted): Q = 6.29 at the default code against 9.1 on the first cut, and every code's step decays (worst 0.067, code 11).
+- Every block's shortest bench at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, extracted; doc/crossings_schematic.md holds the run on the schematic before the conveyors were drawn).
+- 100 mismatch samples of f0 and Q at typical (doc/mismatch.md, `make mismatch`, extracted).
 
 ![Current gain of every Q code, tuned to 40 kHz](doc/response.png)
 
@@ -78,9 +85,19 @@ The plot comes from the response bench at typical on the extracted conveyors and
 
 ![Floorplan of the gyrator](doc/layout.png)
 
-The floorplan shows the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and the two plates of C1 below (`make layout-png`).
+The floorplan shows the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and the two plates of C1 below (`make layout-png`, which writes it with layout/gyrator.py).
 
-The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.84 times the nominal f0 at 0.5 and 2 times ITUNE at typical. At the slow corner the nominal f0 is 36.4 kHz (centre bench run at slow, not a row), so the filter needs 111 nA of ITUNE there. The range rows hold with margin.
+### Power-up
+
+VDD and the logic pins ramp from 0 V in 10 us. OUT then carries a transient of up to 424 nA at typical (526 nA at slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after 414 us (446 us at slow), inside the start-up row's 1 ms (startup bench). The receiver should ignore OUT for the first millisecond after power-up.
+
+### Mid-rail source resistance
+
+CCII2's X current returns through VMID, so the mid-rail's source resistance adds to Rx2 and is part of L. The centre bench at typical gives 41.72 kHz with VMID driven through 1 Ohm and 40.31 kHz through the nominal 10 kOhm, so f0 is 3.5% higher from a stiff mid-rail (`signoff sim signoff/bandpass.toml centre --corner typical --samples 0 --at rmid=1,10k`, extracted). The benches take the resistance as the parameter rmid.
+
+### Tuning law
+
+The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.52 and 1.88 times the nominal f0 at 0.5 and 2 times ITUNE at typical. The design review found the mid-rail resistance above to be the largest cause on the first cut. The range rows hold with margin.
 
 ## Ports
 
@@ -117,6 +134,8 @@ make plots                              # the response plot, into doc/response.p
 make layout                             # the drawn cells ccii, ccii1 and gyrator, into build/gds/
 make layout-png                         # the floorplan, into doc/layout.png
 make q-margin                           # Q with 0.1 pF on every inner node at the worst crossing, into doc/q_margin.md
+make crossings                          # every block's shortest bench at the six crossings, into doc/crossings.md
+make mismatch                           # 100 mismatch samples of f0 and Q at typical, into doc/mismatch.md
 ```
 
 ## Layout of the repository
@@ -126,6 +145,8 @@ make q-margin                           # Q with 0.1 pF on every inner node at t
 | cells/ | one block a file: ccii, ccii1, bias, gyrator, bandpass (hand-written SPICE) |
 | layout/ | the klayout.db script that draws ccii, ccii1 and gyrator |
 | benches/ | ngspice decks, the shared fixture, and the loop command bench |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations (bandpass, gyrator), the locked limits and the pending list |
+| sim/ | configurations for the runs outside CI (crossings, Q margin) |
+| scripts/ | gathering and plotting scripts for the recorded runs, the CI driver |
 | tests/ | unit tests of the measurement scripts, their cases, and the planted faults |
 | doc/ | design review table, design notes, recorded sweeps |

@@ -20,7 +20,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
   | attempt three | 0.73% | 1.00% | 0.61% | 40.4 kHz |
 
   With attempt three every other row that was run still holds on the schematic: at typical, slow and fast follow_error (17.0, 17.6, 15.8 mV), Q (5.30, 5.31, 5.33), step_decay_codes (at most 0.033), loop_margin (92.8 deg), startup (415 and 450 us at typical and slow), the tuning, passband_gain, output_noise, hd3 and rz1_ratio rows; at typical supply_current (4.37 uA) and f0_mismatch (0.0159 over 30 samples). The remaining 0.7% was not broken down. The uncascoded X stage still moves Rx by about 3.5% over the supply range, which enters f0 through R_MID and the tank's loss.
-- **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), which was not broken down. Trimming the fold sources back to I_T would return most of the current and is not done yet.
+- **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), which was not broken down. The fold sources were then trimmed from four 20 um to four 17.5 um fingers, which brings them to 0.99 I_T in ccii and 1.00 I_T in ccii1 (operating point of a lone conveyor at typical, Y and X at 0.9 V), and the supply current to 3.90 uA before CCII3 was re-centred (supply bench, typical, extracted).
 - **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
@@ -42,6 +42,8 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **Q above the middle of its window after the smaller C1.** The default code gave Q = 5.14, 5.05 and 5.22 (response bench at typical, slow and fast, extracted), against 4.67 in the middle of 3.5 to 7 in 1/Q. A smaller C1 lowers w0 L, so every damping term shrinks. The always-on IB3 leg XMB3 went from 5 to 6.5 units of ITUNE/32 (IB3 from 27.8 to 32.6 nA at typical), which gives 4.65, 4.58 and 4.72. The passband gain fell to -2.0 to -2.5 dB over the three corners with it.
 - **The Q-margin run dropped its added capacitors** once the filter configuration gave the conveyors their layout keys. The run's own schematic copies of ccii and ccii1 lost to the included layout keys, so it simulated the plain extracted cells and printed an ordinary result. The make target now extracts the cells, adds the capacitors to the extracted netlists (both conveyors of the flat gyrator too) and hands them over with `netlist` keys, which come before `layout`. The run's cells file includes the copies with 20 added capacitors.
 - **An extracted conveyor has one device per finger.** `signoff extract signoff/gyrator.toml` gives 73 devices in ccii, 67 in ccii1 and 142 in the flat gyrator, none with m, with the schematic's net names in lower case (xccii1_fa in the gyrator). The four pair dummies come out as shorted devices on their rail, and Magic gives one of them 98 um2 of source area in ccii1, which carries no current. Each finger is its own instance of the kit's device, so each takes its own threshold draw with the sigma of its own area, and the device's offset averages over its fingers. The schematic is written finger by finger at the same finger widths, so the two sample mismatch alike. An instance with m would share one draw among its copies. The loop bench found the fingers gated on X by net and ran at the three corners on the extracted conveyors.
+
+- **Merging the cascodes into the drawn conveyors moved f0 and Q again.** With the supply-shift cascodes and gate legs drawn (DRC and LVS clean on the first build), the extracted filter gave 36.9 kHz at nominal ITUNE and 4.46 uA (centre and supply benches, typical), and then Q = 5.78 at the default code once f0 was re-centred. The fold-source trim above returned the current, C1 went to two 23.2 um plates (2.15 pF drawn, 40.31 kHz), and the always-on IB3 leg to 9.5 units (13.5 units with the default code, IB3 = 42.2 nA at typical), which gives Q = 4.74, 4.70 and 4.79 at typical, slow and fast (`signoff run signoff/bandpass.toml`, commit 09bb5fe).
 
 ## Benches
 
