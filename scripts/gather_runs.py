@@ -20,6 +20,7 @@ COLUMNS = (  # heading, bench, figure, format
     ("Q 10", "response", "q_code10", ".3g"),
     ("Q 11", "response", "q_code11", ".3g"),
     ("Decay, high", "response", "decay_ratio", ".2g"),
+    ("Decay, worst code", "response", "decay_worst", ".2g"),
     ("Decay, low", "response", "lo_decay_ratio", ".2g"),
     ("Follow error (mV)", "follow", "error_mv", ".3g"),
     ("Rz1/Rx1", "rz", "rz_ratio", ".3g"),
@@ -28,7 +29,7 @@ COLUMNS = (  # heading, bench, figure, format
 )
 # f0_nominal holds at typical alone, so its verdict at a crossing is left out.
 ROWS = {
-    "response": ("q_at_40k", "step_decay", "lo_decay"),
+    "response": ("q_at_40k", "step_decay", "step_decay_codes", "lo_decay"),
     "follow": ("follow_error",),
     "rz": ("rz1_ratio",),
     "gyrator": ("gyrator_range_bottom", "gyrator_range_top"),

@@ -31,9 +31,11 @@ row f0_nominal, missed on the schematic: 45.72181 kHz (at least 38, at most 42) 
 Not a sign-off. Schematic of bias, gyrator, ccii; runs in build/crossings/{corner}/centre/run/spec
 """,
     "response": """response {corner}: f0=35837..74217, itune_na=112.89, q_code00=3.234, q_code01=3.8657, q_code10=4.2889, \
-tuned_khz=40, q=4.2889, q_code11=5.5196, q_2x_itune=4.299, decay_ratio=0.0027882, lo_decay_ratio=0.0021112
+tuned_khz=40, q=4.2889, q_code11=5.5196, q_2x_itune=4.299, decay_code00=0.0004, decay_code01=0.0015, decay_code10=0.0027882, \
+decay_ratio=0.0027882, decay_code11=0.0112, decay_worst=0.0112, lo_decay_ratio=0.0021112
 row q_at_40k, {q_status} on the schematic: 4.28895 (at least 3.5, at most 7) at {corner}
 row step_decay, met on the schematic: 0.002788215 (at most 0.1) at {corner}
+row step_decay_codes, met on the schematic: 0.0112 (at most 0.1) at {corner}
 row lo_decay, met on the schematic: 0.002111212 (at most 0.1) at {corner}
 Not a sign-off. Schematic of bias, gyrator, ccii; runs in build/crossings/{corner}/response/run/spec
 """,
@@ -100,8 +102,8 @@ def test_crossing_table_of_a_known_run(tmp_path):
     text, problems = crossings(tmp_path)
     assert problems == 0
     assert table_line(text, "cold") == (
-        "| cold | 45.72 | 3.23 | 3.87 | 4.29 | 5.52 | 0.0028 | 0.0021 | 23.1 | 137 | not run | not run "
-        "| all 5 met | bias, ccii, gyrator |")
+        "| cold | 45.72 | 3.23 | 3.87 | 4.29 | 5.52 | 0.0028 | 0.011 | 0.0021 | 23.1 | 137 | not run | not run "
+        "| all 6 met | bias, ccii, gyrator |")
     assert "| cold | ss | 1.62 | 0 | low | low |" in text
     assert "| hot | ff | 1.62 | 70 | typical | typical |" in text
     assert "gyrator bench was not run" in text
@@ -111,15 +113,15 @@ def test_missed_row_is_named(tmp_path):
     write_crossings(tmp_path, q_status="missed")
     text, problems = crossings(tmp_path)
     assert problems == 1
-    assert "| q_at_40k missed, 4 met |" in table_line(text, "hot")
-    assert "| all 5 met |" in table_line(text, "cold")
+    assert "| q_at_40k missed, 5 met |" in table_line(text, "hot")
+    assert "| all 6 met |" in table_line(text, "cold")
 
 
 def test_missing_run_shows_failed(tmp_path):
     write_crossings(tmp_path, skip=[("hot", "rz")])
     text, problems = crossings(tmp_path)
     line = table_line(text, "hot")
-    assert "| 23.1 | failed | not run |" in line and "rz1_ratio failed, 4 met" in line
+    assert "| 23.1 | failed | not run |" in line and "rz1_ratio failed, 5 met" in line
     assert problems == 2
     assert "- rz at hot: no output" in text
 
@@ -147,7 +149,7 @@ def test_gyrator_runs_once_its_bench_exists(tmp_path):
             f"Not a sign-off. Extracted netlists; runs in spec\n")
     text, problems = crossings(tmp_path)
     assert problems == 0
-    assert "| 21.4 | 74.9 | all 7 met | bias, ccii, gyrator |" in table_line(text, "cold")
+    assert "| 21.4 | 74.9 | all 8 met | bias, ccii, gyrator |" in table_line(text, "cold")
     assert "not run" not in text
 
 

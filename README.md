@@ -116,7 +116,7 @@ The benches source IREF and ITUNE from the VDD supply, so the supply current inc
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today's run ends in `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not done yet.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/gyrator.toml` ends in `SIGNOFF PASS`, and `signoff run signoff/bandpass.toml` ends in `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` (the model, its fault and the datasheet) are not done yet. `make layout` draws the cells that both configurations extract, and `make test` builds it first.
 
 On a fresh machine:
 
