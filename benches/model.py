@@ -291,48 +291,53 @@ def route_capacitance(gyrator, leaves):
     }
 
 
-# FIGURES
-def main():
-    if not (HEADER and NETLIST):
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not np.isfinite(temperature):
-        fail("SIGNOFF_TEMP must be set")
-    (RUN / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+# TRANSISTORS
+def operating_point():
+    table = read_table(RUN / "filter_op.data", [name + "_dc" for name in OPERATING_NODES])
+    return {name: float(table[name + "_dc"][0]) for name in OPERATING_NODES}
 
-    # Transistors
-    simulate("filter", filter_deck())
-    op_table = read_table(RUN / "filter_op.data", [name + "_dc" for name in OPERATING_NODES])
-    operating = {name: float(op_table[name + "_dc"][0]) for name in OPERATING_NODES}
+
+def transistors(run_tone=True):
+    """f0, Q and noise of the whole filter from its AC and noise runs, then its tone at that f0."""
     ac = read_table(RUN / "filter_ac.data", ["frequency", "gr", "gi"], least_rows=400)
-    f0_transistors, q_transistors = centre_and_q(ac["frequency"], ac["gr"] + 1j * ac["gi"])
+    f0, q = centre_and_q(ac["frequency"], ac["gr"] + 1j * ac["gi"])
     noise_table = read_table(RUN / "filter_noise.data", ["frequency", "density"], least_rows=300)
     load = 1 / np.abs(1 / element_value(FIXTURE, "RLOAD") + 2j * np.pi * noise_table["frequency"]
                       * element_value(FIXTURE, "CLOAD"))
-    noise_transistors = band_rms(noise_table["frequency"], (noise_table["density"] / load) ** 2)
-    simulate("filter_tone", tone_deck(f0_transistors))
+    noise = band_rms(noise_table["frequency"], (noise_table["density"] / load) ** 2)
+    if run_tone:
+        simulate("filter_tone", tone_deck(f0))
     tone = read_table(RUN / "filter_tone.data", ["time", "iout"], least_rows=4000)
-    tone_harmonics = harmonics(tone["time"], tone["iout"], f0_transistors, (1, 2, 3))
-    hd2_transistors = 20 * np.log10(tone_harmonics[2] / tone_harmonics[1])
-    hd3_transistors = 20 * np.log10(tone_harmonics[3] / tone_harmonics[1])
+    tone_harmonics = harmonics(tone["time"], tone["iout"], f0, (1, 2, 3))
+    return {
+        "frequencies": ac["frequency"],
+        "f0": f0,
+        "q": q,
+        "noise": noise,
+        "hd2_dbc": 20 * np.log10(tone_harmonics[2] / tone_harmonics[1]),
+        "hd3_dbc": 20 * np.log10(tone_harmonics[3] / tone_harmonics[1]),
+    }
 
-    # Blocks
+
+# BLOCKS
+def characterise(operating):
     gyrator = read_subckt(NETLIST, "gyrator")
-    leaves = (read_subckt(NETLIST, "ccii1"), read_subckt(NETLIST, "ccii"))
     c1_plates = mim_instances(gyrator, "a")
     c2_plates = mim_instances(read_subckt(BANDPASS, "bandpass"), "IN")
     simulate("capacitors", capacitor_deck(operating, c1_plates, c2_plates))
-    capacitors = read_table(RUN / "capacitors.data", ["frequency", "c1", "c2"], least_rows=3)
     simulate("conveyors", conveyor_deck(operating))
-    conveyors = read_conveyors()
-    bias_frequencies, bias_admittance, bias_noise_frequencies, bias_noise = read_bias()
 
-    # Model
-    source_capacitance = element_value(FIXTURE, "CSOURCE")
-    model = Filter(
-        conveyors=conveyors,
+
+def build_model(temperature):
+    """The model from the block simulations in the run folder."""
+    gyrator = read_subckt(NETLIST, "gyrator")
+    leaves = (read_subckt(NETLIST, "ccii1"), read_subckt(NETLIST, "ccii"))
+    capacitors = read_table(RUN / "capacitors.data", ["frequency", "c1", "c2"], least_rows=3)
+    bias_frequencies, bias_admittance, bias_noise_frequencies, bias_noise = read_bias()
+    return Filter(
+        conveyors=read_conveyors(),
         c1=float(np.interp(40e3, capacitors["frequency"], capacitors["c1"])),
-        c2=float(np.interp(40e3, capacitors["frequency"], capacitors["c2"])) + source_capacitance,
+        c2=float(np.interp(40e3, capacitors["frequency"], capacitors["c2"])) + element_value(FIXTURE, "CSOURCE"),
         r_source=element_value(FIXTURE, "RSOURCE"),
         r_mid=element_value(SUPPLIES, "rmid"),
         r_load=element_value(FIXTURE, "RLOAD"),
@@ -344,8 +349,28 @@ def main():
         bias_noise=bias_noise,
         wiring=route_capacitance(gyrator, leaves),
     )
-    frequencies = ac["frequency"]
-    f0_model, q_model = model.centre_and_q(frequencies)
+
+
+# FIGURES
+def main():
+    if not (HEADER and NETLIST):
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(temperature):
+        fail("SIGNOFF_TEMP must be set")
+    (RUN / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+    simulate("filter", filter_deck())
+    measured = transistors()
+    characterise(operating_point())
+    report(build_model(temperature), measured)
+
+
+def report(model, measured):
+    f0_transistors, q_transistors, noise_transistors = measured["f0"], measured["q"], measured["noise"]
+    hd2_transistors, hd3_transistors = measured["hd2_dbc"], measured["hd3_dbc"]
+
+    f0_model, q_model = model.centre_and_q(measured["frequencies"])
     noise_frequencies = np.linspace(*BAND, 321)
     noise_model = model.output_noise(noise_frequencies)
     tone_model = model.distortion(TONE_AMPLITUDE, f0_model)
@@ -369,7 +394,7 @@ def main():
 
     # Parameters at the model's f0
     f = f0_model
-    for name, conveyor in conveyors.items():
+    for name, conveyor in model.conveyors.items():
         rx = conveyor.rx(f)
         alpha = conveyor.alpha(f)
         print("%s_rx_kohm = %.2f" % (name, abs(rx) / 1e3))
