@@ -10,7 +10,7 @@ CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots crossings mismatch clean
+.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots crossings mismatch model-table clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -95,6 +95,18 @@ mismatch: $(SETUP)
 		--out build/mismatch/run > build/mismatch/signoff.out 2>&1
 	$(PYTHON) scripts/gather_runs.py mismatch build/mismatch --samples $(MISMATCH_SAMPLES) \
 		--source "$(SOURCE)" -o doc/mismatch.md
+
+# MODEL BESIDE THE TRANSISTORS, THREE CORNERS AND THE NOISE ROW'S SLOW, 70 C
+MODEL_RUNS := build/model_table
+model-table: $(SETUP) layout
+	rm -rf $(MODEL_RUNS)
+	-signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 2 --out $(MODEL_RUNS)/run
+	-signoff sim $(CONFIG) model --corner slow --at temp=70 --samples 0 -j 1 --out $(MODEL_RUNS)/hot
+	$(PYTHON) scripts/model_table.py --source "$(SOURCE)" --doc doc/model.md \
+		Typical=$(MODEL_RUNS)/run/spec/model/typical/command.log \
+		Slow=$(MODEL_RUNS)/run/spec/model/slow/command.log \
+		Fast=$(MODEL_RUNS)/run/spec/model/fast/command.log \
+		"Slow, 70 C=$(MODEL_RUNS)/hot/spec/model/slow_temp_70.0/command.log"
 
 clean:
 	rm -rf build

@@ -59,3 +59,10 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **A command bench gets no `.spiceinit`**, and `$SIGNOFF_NETLIST` holds only the cells that the bench lists. The loop bench writes its own start-up file and lists both ccii and bias.
 - **A plain L/C break at the pair gates would drop their capacitance from X**, which matters with 1 pF at X. The loop bench uses two injections (Tian) at the split node instead.
 - **The loop bench split exactly two devices on X.** An extracted pair comes out as one device per finger, with renumbered names, so the split failed on every drawn conveyor. It now moves every device whose gate is on X to the break node and checks that each drains into FB (nfet) or DB (pfet). Extraction keeps the schematic's net names, so the nets find the pair where the device names no longer do. An extracted finger may list its source first, so either diffusion counts as the drain.
+
+## Model
+
+- **The conveyor deck took 50 s, nearly all of it in the DC sweep** (model bench at typical, extracted conveyors). Every point of a sweep of Y minus X, even at 2 mV steps, failed Newton from the previous point and went through gmin stepping, about 0.3 s a point. A raised itl2 did not help, and `rshunt=1e12` did but changes the circuit. The sweep now runs at 5 mV steps (61 points over +-150 mV), which takes about 10 s, and a polynomial of degree 9 fitted over +-120 mV stands in for the curve.
+- **The 1% THD search ran out of the DC sweep at fast.** The first sweep (+-100 mV, fit over +-80 mV) gave less than 1% THD up to the 60 nA upper bound of the search, and with a higher bound CCII2's swing at A (128 mV at typical) left the fitted range. The sweep now reaches +-150 mV, and the search stops at the largest input whose swings stay inside the fit, where it must already exceed 1%, or the bench fails.
+- **HD2 below the transistors' with Y swept for every conveyor** (-61.6 against -58.3 dBc at typical). CCII1 and CCII3 have Y on VREF and X on T, so in the filter X moves and Y stays. Their sweep now moves X, which brought the model to -60.1 dBc. The rest of the gap is recorded in the model notes.
+
