@@ -116,8 +116,8 @@ The third review read the first transistor cut and the revised plan for layout a
    * - R11
      - The mid-rail source resistance is part of L, so f0 moves with it.
      - serious
-     - The benches take the mid-rail resistance as a parameter (rmid, 10 kOhm by default). The model will take it from the bench, and the datasheet will give f0 against it.
-     - a run of the centre bench at 1 Ohm and 10 kOhm (README); model_f0_error and the datasheet curve are not built yet (pending)
+     - The benches take the mid-rail resistance as a parameter (rmid, 10 kOhm by default). The model reads it from the fixture and puts it in series with Rx2, and the datasheet will give f0 against it.
+     - a run of the centre bench at 1 Ohm and 10 kOhm (README); model_f0_error, 0.71 to 0.89% over typical, slow, fast and slow at 70 C (doc/model.md); the datasheet curve is not built yet (pending)
    * - R12
      - Mirror copies whose drains follow VDD (XMBL, XMDC, XMZP) move I_T and K with the supply.
      - serious
@@ -141,6 +141,6 @@ The third review read the first transistor cut and the revised plan for layout a
    * - R16
      - A model on the plan's equations leaves out the load current returning through VMID and the VREF filter's coupling.
      - serious
-     - The model will solve T and VMID together with the VREF filter.
-     - not built yet (pending, with the model)
+     - The model solves T, A, VMID, VREF and OUT together, with the bias block's VMID and VREF pins as a measured two-port.
+     - the model bench prints its Q beside the transistors': 1.8 to 2.6% low over typical, slow, fast and slow at 70 C, with -0.007 to -0.009 of 1/Q from the VMID and VREF coupling (doc/model.md)
 
