@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
-import sys  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from model.conveyor import Conveyor, admittance_from_drives  # noqa: E402
 from model.data import (ModelError, element_value, mim_instances, read_subckt, read_table,  # noqa: E402
