@@ -47,7 +47,7 @@ Every figure comes from the bench's own run at the corner, at nominal ITUNE (100
 
 C1 therefore includes the drawn node A: its wiring beyond the leaf ports is 106.5 fF, on 2.18 pF of plates at typical. The transistor figures come from the same run: one AC run (f0 and Q), one `.noise` run and one 5 nA tone at the transistors' own f0 (the tone bench's step and windows), all at nominal ITUNE. They are not tuned to 40 kHz, so the noise and HD3 differ from the noise and tone benches at the corners where nominal ITUNE is far from 40 kHz (32.6 kHz at slow, 70 C).
 
-A run takes about 50 s a corner, most of it the tone (about 30 s) and the DC sweep (about 10 s). The model's THD at 2 to 50 nA peak input is written to `model_thd.txt` in the run folder, one line an amplitude: amplitude_na thd_pct hd2_dbc hd3_dbc.
+A run took 47 to 65 s a corner here, most of it the tone (about 30 s) and the DC sweep (about 10 s). The model's THD at 2 to 50 nA peak input is written to `model_thd.txt` in the run folder, one line an amplitude: amplitude_na thd_pct hd2_dbc hd3_dbc.
 
 ## Model and transistors
 
