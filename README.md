@@ -23,7 +23,7 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 
 ## Results
 
-The figures below come from one `signoff run signoff/bandpass.toml` on commit 09bb5fe, with no mismatch except the 30-sample row. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only), and bias and C2 run from their schematics. signoff labels each row "on the schematic" because bias has no layout. The runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. The Netlist column says where each figure came from.
+The figures below come from one `signoff run signoff/bandpass.toml` on commit 09bb5fe, with no mismatch except the 30-sample row, and the two model rows from the model bench on commit e08baa3. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only), and bias and C2 run from their schematics. signoff labels each row "on the schematic" because bias has no layout. The runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. The Netlist column says where each figure came from.
 
 | Row | Bench | Netlist | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ The figures below come from one `signoff run signoff/bandpass.toml` on commit 09
 | Output noise, 32 to 48 kHz (nA rms) | noise | extracted | at most 0.6, slow at 70 C | | 0.306 | |
 | HD3, 5 nA tone at 40 kHz (dBc) | tone | extracted | at most -36 | -91.2 | -92.0 | -79.4 |
 | f0 mismatch sigma/mean, 30 samples | centre | extracted | at most 0.03, typical | 0.0171 | | |
-| Model f0 error (%) | model | | at most 3 | not built | | |
-| Dynamic range at 1% THD (dB), stretch | model | | at least 26 | not built | | |
+| Model f0 error (%) | model | model against extracted | at most 3 | 0.81 | 0.74 | 0.89 |
+| Dynamic range at 1% THD (dB), stretch | model | model | at least 26 | 41.1 | 41.1 | 41.0 |
 | f0 shift from 1.62 to 1.98 V (%), stretch | supply_shift | extracted | at most 2 | 0.70 | 0.91 | 0.59 |
 
 Rows of our own, from the design review:
@@ -87,6 +87,19 @@ The plot comes from the response bench at typical on the extracted conveyors and
 
 The floorplan shows the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and the two plates of C1 below (`make layout-png`, which writes it with layout/gyrator.py).
 
+### Model
+
+The model (model/, doc/model.md) predicts the filter from simulations of its blocks at each corner: complex Rx and alpha, port admittances, the pairs' DC transfer and the ports' noise of each extracted conveyor, C1 with the drawn node A, and C2, solved as one network with VMID and VREF. The model bench runs it beside the whole filter at nominal ITUNE (`make model-table`, commit e08baa3, extracted):
+
+| Figure (model / transistors) | Typical | Slow | Fast |
+|---|---|---|---|
+| f0 (kHz) | 40.63 / 40.31 | 38.64 / 38.36 | 41.29 / 40.93 |
+| Q | 4.63 / 4.74 | 4.59 / 4.69 | 4.67 / 4.79 |
+| Noise, 32 to 48 kHz (nA rms) | 0.273 / 0.276 | 0.256 / 0.258 | 0.283 / 0.287 |
+| HD3 at 5 nA peak (dBc) | -88.4 / -91.6 | -88.6 / -92.3 | -88.3 / -79.1 |
+
+f0 is within 0.9% and Q and noise within 2.6% at every corner. HD3 is more than 10% off. At the output it is the sum of two nearly equal parts, CCII2's third-order current through the tank and CCII3's copied by Z3 (-82 and -85 dBc alone at typical), so it can lie anywhere from about -77 to -93 dBc with their relative phase. The model's static DC transfer carries no phase of its own, and what raises the transistors' HD3 by 13 dB at 70 C was not found. HD2, which sets the 1% THD point, is 0.8 to 2.3 dB below the transistors', so the transistors' dynamic range is likely nearer 39 dB than the model's 41 dB, still well above the 26 dB of the stretch row.
+
 ### Power-up
 
 VDD and the logic pins ramp from 0 V in 10 us. OUT then carries a transient of up to 424 nA at typical (526 nA at slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after 414 us (446 us at slow), inside the start-up row's 1 ms (startup bench). The receiver should ignore OUT for the first millisecond after power-up.
@@ -116,7 +129,7 @@ The benches source IREF and ITUNE from the VDD supply, so the supply current inc
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/gyrator.toml` ends in `SIGNOFF PASS`, and `signoff run signoff/bandpass.toml` ends in `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` (the model, its fault and the datasheet) are not done yet. `make layout` draws the cells that both configurations extract, and `make test` builds it first.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/gyrator.toml` ends in `SIGNOFF PASS`, and `signoff run signoff/bandpass.toml` ends in `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` (the datasheet) are not done yet. `make layout` draws the cells that both configurations extract, and `make test` builds it first.
 
 On a fresh machine:
 
@@ -133,6 +146,7 @@ make rx-sweep                           # Rx against the Y common mode at slow a
 make plots                              # the response plot, into doc/response.png
 make layout                             # the drawn cells ccii, ccii1 and gyrator, into build/gds/
 make layout-png                         # the floorplan, into doc/layout.png
+make model-table                        # the model bench at every corner, into doc/model.md
 make q-margin                           # Q with 0.1 pF on every inner node at the worst crossing, into doc/q_margin.md
 make crossings                          # every block's shortest bench at the six crossings, into doc/crossings.md
 make mismatch                           # 100 mismatch samples of f0 and Q at typical, into doc/mismatch.md
@@ -144,6 +158,7 @@ make mismatch                           # 100 mismatch samples of f0 and Q at ty
 |---|---|
 | cells/ | one block a file: ccii, ccii1, bias, gyrator, bandpass (hand-written SPICE) |
 | layout/ | the klayout.db script that draws ccii, ccii1 and gyrator |
+| model/ | the model of errors and noise (Python, numpy and scipy) |
 | benches/ | ngspice decks, the shared fixture, and the loop command bench |
 | signoff/ | the two configurations (bandpass, gyrator), the locked limits and the pending list |
 | sim/ | configurations for the runs outside CI (crossings, Q margin) |
