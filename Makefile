@@ -10,7 +10,7 @@ CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots crossings mismatch clean
+.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots datasheet-plots crossings mismatch clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -67,6 +67,34 @@ q-margin: $(SETUP) layout
 plots: $(SETUP) layout
 	signoff sim $(CONFIG) response --corner typical --samples 0
 	$(PYTHON) scripts/plot_response.py build/signoff/bandpass.sim.response/spec/response/typical doc/response.png
+
+# DATASHEET CURVES
+# MISMATCH_RUN may point at an older `make mismatch` folder, with MISMATCH_SOURCE naming its commit.
+# MODEL_THD is the model's THD curve, two columns (peak_na thd_pct) under a heading line; the plot
+# says so when the file is missing.
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := sim/datasheet.toml
+DATASHEET_SIM := signoff sim $(DATASHEET_CONFIG) --samples 0 -j 2
+DATASHEET_PLOT = $(PYTHON) scripts/plot_datasheet.py --note "(make datasheet-plots) from $(1) on $(SOURCE)"
+MISMATCH_RUN ?= build/mismatch
+MISMATCH_SOURCE ?= $(SOURCE)
+MODEL_THD ?= build/model/thd.txt
+RMID_VALUES := 1,2.5k,5k,7.5k,10k,15k,20k
+datasheet-plots: $(SETUP) layout
+	rm -rf $(DATASHEET)
+	$(DATASHEET_SIM) response step --corner typical --out $(DATASHEET)/typical
+	$(DATASHEET_SIM) itune_sweep --corner typical,slow,fast --out $(DATASHEET)/sweep
+	$(DATASHEET_SIM) centre --corner typical,slow,fast --at rmid=$(RMID_VALUES) --out $(DATASHEET)/mid_rail
+	$(DATASHEET_SIM) noise_spectrum --corner slow --at temp=70 --out $(DATASHEET)/noise
+	$(DATASHEET_SIM) thd --corner typical,slow,fast --out $(DATASHEET)/thd
+	$(call DATASHEET_PLOT,response and itune_sweep at typical) gain $(DATASHEET)/typical $(DATASHEET)/sweep doc/gain.png
+	$(call DATASHEET_PLOT,itune_sweep at typical slow and fast) tuning $(DATASHEET)/sweep doc/tuning_f0.png doc/tuning_q.png
+	$(call DATASHEET_PLOT,centre at typical slow and fast) mid-rail $(DATASHEET)/mid_rail doc/mid_rail.png
+	$(call DATASHEET_PLOT,noise_spectrum at slow and 70 C) noise $(DATASHEET)/noise slow doc/noise.png
+	$(call DATASHEET_PLOT,thd at typical slow and fast) thd $(DATASHEET)/thd doc/thd.png --model $(MODEL_THD)
+	$(call DATASHEET_PLOT,step at typical) step $(DATASHEET)/typical doc/step.png
+	$(PYTHON) scripts/plot_datasheet.py --note "(make datasheet-plots) from centre, make mismatch on $(MISMATCH_SOURCE)" \
+		histogram $(MISMATCH_RUN) doc/mismatch_f0.png --samples $(MISMATCH_SAMPLES)
 
 # SHORTEST BENCHES AT THE CROSSINGS
 # One bench at one crossing per call. A failed run or a missed row is recorded in the table,
