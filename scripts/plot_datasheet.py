@@ -174,19 +174,20 @@ def resistance(value):
     return float(match[1]) * (1e3 if match[2] else 1)
 
 
-def mid_rail(out, output, note):
+def mid_rail(out, values, output, note):
     require_extracted(out)
     points = {}
     for corner, value, folder in swept_corners(out, "centre", "rmid"):
         f0 = gather_runs.read_log_figure(folder / "run.log", "f0_khz")
         points.setdefault(corner, []).append((resistance(value), f0))
+    expected = sorted(resistance(value) for value in values)
+    for corner in CORNERS:
+        found = sorted(point[0] for point in points.get(corner, []))
+        if found != expected:
+            raise ValueError(f"{out}: mid-rail runs at {corner} for {found} ohm, not {expected}")
     figure, axes = new_figure()
     for corner in CORNERS:
-        if corner not in points:
-            continue
         curve = np.array(sorted(points[corner]))
-        if len(curve) < 2:
-            raise ValueError(f"{out}: fewer than two mid-rail points at {corner}")
         axes.plot(curve[:, 0] / 1e3, curve[:, 1], marker=".", color=COLORS[corner], label=corner)
     axes.axvline(10, color="0.5", linewidth=0.8, linestyle=":")
     axes.set_xlabel("VMID source resistance (kOhm)")
@@ -294,6 +295,7 @@ def main(arguments):
     command = commands.add_parser("mid-rail")
     command.add_argument("folder")
     command.add_argument("output")
+    command.add_argument("--values", required=True, help="the --at values of rmid, with commas")
     command = commands.add_parser("noise")
     command.add_argument("folder")
     command.add_argument("corner")
@@ -318,7 +320,7 @@ def main(arguments):
         elif args.command == "tuning":
             tuning(args.sweep, args.f0_output, args.q_output, args.note)
         elif args.command == "mid-rail":
-            mid_rail(args.folder, args.output, args.note)
+            mid_rail(args.folder, args.values.split(","), args.output, args.note)
         elif args.command == "noise":
             noise(args.folder, args.corner, args.output, args.note)
         elif args.command == "thd":
