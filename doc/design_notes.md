@@ -59,3 +59,4 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **A command bench gets no `.spiceinit`**, and `$SIGNOFF_NETLIST` holds only the cells that the bench lists. The loop bench writes its own start-up file and lists both ccii and bias.
 - **A plain L/C break at the pair gates would drop their capacitance from X**, which matters with 1 pF at X. The loop bench uses two injections (Tian) at the split node instead.
 - **The loop bench split exactly two devices on X.** An extracted pair comes out as one device per finger, with renumbered names, so the split failed on every drawn conveyor. It now moves every device whose gate is on X to the break node and checks that each drains into FB (nfet) or DB (pfet). Extraction keeps the schematic's net names, so the nets find the pair where the device names no longer do. An extracted finger may list its source first, so either diffusion counts as the drain.
+- **The mid-rail sweep stopped `make datasheet-plots`.** `signoff sim` judges the centre bench's f0_nominal row at every corner that the call names, and exits non-zero because slow at 15 and 20 kOhm (37.7 and 37.1 kHz) and fast at 1 Ohm (42.25 kHz) fall outside 38 to 42 kHz, although the row holds at typical alone. The target ignores that exit status, and the plot script then requires one f0 for every corner and resistance of the sweep.

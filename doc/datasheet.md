@@ -1,0 +1,177 @@
+# atika-gyre: microwatt current-mode band-pass filter
+
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.07 uA from 1.8 V at typical, reference and tuning currents included.
+
+- Centre frequency set by one tuning current ITUNE, 21 to 76 kHz in the high range and 5.6 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
+- Q of 3.54 to 6.17 in four steps from two static pins, 4.74 at the default code (typical)
+- Passband current gain of -0.9 dB and HD3 of -91 dBc for a 5 nA peak tone at 40 kHz
+- Output noise of 0.31 nA rms from 32 to 48 kHz at the slow corner and 70 C
+- nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, every device in weak inversion
+
+## Function
+
+The resonator is a parallel tank on the input node T. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors (CCII1, CCII2) and the grounded MIM capacitor C1, and the tank capacitor C2 sits on T. The X-port resistance of each conveyor, Rx = 2 n UT / (K I_T), follows its bias current, and every conveyor current follows ITUNE, so the centre frequency follows ITUNE too. A third conveyor (CCII3) loads the tank through its X port to set Q and copies the tank current to OUT. The RANGE pin divides every conveyor current by 4, which moves the centre frequency from 40 kHz to 10 kHz at the same ITUNE. The Q pins set the current of CCII3 alone, so they move Q and leave the centre frequency almost unchanged.
+
+```
+          ITUNE  IREF  RANGE  Q1  Q0         VMID
+            |     |      |     |   |           |
+          +-v-----v------v-----v---v-----------v-+
+          |                 bias                  |  VREF: VMID through a MOS resistor
+          +--+---------+---------+-----------+----+  and a MIM capacitor
+          IB1|      IB2|      IB3|       VREF|
+      +------v---------v----+    |           |
+      | gyrator             |    |   CCII3   |
+      |  CCII1      CCII2   |    +--> Y3 = VREF
+      |  Y1 = VREF  Y2 = A  |         X3 = T
+      |  X1 = T     X2 = VMID         Z3 = OUT --> OUT
+      |  Z1 = A     Z2 = T  |
+      |  C1 from A to VSS   |
+      +----------+----------+
+                 |
+  IN ------------+------ T ------ C2 to VSS
+```
+
+The gyrator presents L = C1 Rx1 (Rx2 + R_MID) / (alpha1 alpha2) at T, where R_MID is the source resistance of the mid-rail, because CCII2's X current returns through VMID. The output current is inverted at the centre frequency.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| VMID | input | 0.9 V | mid-rail; returns CCII2's X current |
+| IREF | current in | 100 nA sunk | biases the VREF resistor |
+| ITUNE | current in | 50 to 200 nA, 100 nA nominal | sets every conveyor current |
+| RANGE | logic in | static | 1 selects the 40 kHz range, 0 the 10 kHz range |
+| Q1, Q0 | logic in | static | current of CCII3, default code 10 |
+| IN | current in | tank node T, no DC current | signal input from the preamplifier |
+| OUT | current out | CCII3 Z port | signal output, inverted at f0 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Mid-rail VMID | | 0.9 | | V |
+| Mid-rail source resistance | | 10 | 10 | kOhm |
+| Reference current IREF | | 100 | | nA |
+| Tuning current ITUNE | 50 | 100 | 200 | nA |
+| Source at IN, resistance to VMID | | 10 | | MOhm |
+| Source at IN, capacitance to VSS | | 2 | | pF |
+| Load at OUT, to VMID | | 100 kOhm and 1 pF in parallel | | |
+
+The logic pins are static. The testbenches drive them through 1 kOhm with 1 us edges, source IREF and ITUNE from VDD, and feed VMID through the mid-rail source resistance (10 kOhm unless stated). Figure 4 gives the centre frequency against that resistance.
+
+## Electrical characteristics
+
+The figures below come from one `signoff run signoff/bandpass.toml` on commit 60312ee (its `spec/values.csv`), whose cells are those of commit 09bb5fe, with no mismatch except the two mismatch rows. Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating conditions, high range, default Q code, unless stated. A testbench that is tuned to 40 kHz searches ITUNE inside its own run. Typ is the typical corner, and Min and Max are taken over the typical, slow and fast corners:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.8 | 27 | typical |
+| slow | ss | 1.62 | 0 | high |
+| fast | ff | 1.98 | 70 | low |
+
+In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias and C2 ran from their schematics. signoff labels these rows "on the schematic" because bias has no layout. Every run's cells file was checked with scripts/check_extracted.py.
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 19.97 | 21.11 | 21.42 | kHz | tuning | extracted |
+| | ITUNE = 200 nA | at least 44 | 72.10 | 75.72 | 77.06 | kHz | tuning | extracted |
+| | ITUNE = 100 nA, typical corner | 38 to 42 | | 40.31 | | kHz | centre | extracted |
+| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.25 | 5.63 | 5.72 | kHz | tuning | extracted |
+| | ITUNE = 200 nA | at least 11 | 19.97 | 21.11 | 21.42 | kHz | tuning | extracted |
+| | ITUNE = 100 nA | 8 to 12.5 | 10.27 | 10.94 | 11.10 | kHz | tuning | extracted |
+| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | | 0.0171 | | | centre | extracted |
+| Q | tuned to 40 kHz | 3.5 to 7 | 4.70 | 4.74 | 4.79 | | response | extracted |
+| Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.0049 | 0.0051 | 0.0053 | | response | extracted |
+| | worst of the four Q codes | at most 0.1 | 0.0167 | 0.0176 | 0.0186 | | response | extracted |
+| | low range, ITUNE = 100 nA | at most 0.1 | 0.0020 | 0.0020 | 0.0025 | | response | extracted |
+| Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -1.05 | -0.92 | -0.85 | dB | tone | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -2.81 | -2.47 | -2.31 | dB | tuning | extracted |
+| HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -92.0 | -91.3 | -79.4 | dBc | tone | extracted |
+| Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 | | 0.306 | | nA rms | noise | extracted |
+| Supply current | typical corner | at most 4.5 | | 4.07 | | uA | supply | extracted |
+| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.59 | 0.70 | 0.91 | % | supply_shift | extracted |
+| Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.9 | 91.0 | 91.1 | deg | loop | extracted ccii1 and ccii |
+| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 366 | 394 | 415 | us | startup | extracted |
+| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 14.7 | 15.9 | 16.4 | mV | follow | extracted, each conveyor |
+| CCII1's Rz over its Rx | 40 kHz | at least 100 | 145 | 149 | 152 | | rz | extracted ccii1 |
+| Model centre-frequency error | model against transistors | at most 3 | | model not built yet | | % | model | model |
+| Dynamic range at 1% THD (stretch) | | at least 26 | | model not built yet | | dB | model | model |
+
+The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there. The runs at the crossings of process, supply, temperature and passives (Corner crossings, extracted) hold every row that they judge.
+
+The same runs printed these figures, which no limit judges:
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| ITUNE for 40 kHz | | 97.6 | 99.2 | 104.6 | nA | response | extracted |
+| Q, code 00 | tuned to 40 kHz | 3.53 | 3.54 | 3.55 | | response | extracted |
+| Q, code 01 | tuned to 40 kHz | 4.24 | 4.26 | 4.29 | | response | extracted |
+| Q, code 11 | tuned to 40 kHz | 6.07 | 6.17 | 6.30 | | response | extracted |
+| Q at twice the tuned ITUNE | default code | 4.78 | 4.78 | 4.84 | | response | extracted |
+| Loop phase margin with 1 pF alone at X, worst | | 44.2 | 45.7 | 47.7 | deg | loop | extracted ccii1 and ccii |
+| Largest output excursion after power-up | VDD from 0 V in 10 us | 294 | 431 | 521 | nA | startup | extracted |
+| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 385 | 414 | 446 | us | startup | extracted |
+| Output DC current at rest | 2.9 to 3 ms after power-up | -0.92 | -0.55 | -0.37 | nA | startup | extracted |
+
+The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted). The 100-sample run of `make mismatch` (Mismatch, 100 samples at typical) gives a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code (centre and response benches, typical, extracted).
+
+## Typical performance curves
+
+Every figure below is written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in its caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit 549b946, whose cells are those of commit 09bb5fe.
+
+![Current gain of every Q code in both ranges](gain.png)
+
+Figure 1. Current gain of every Q code. High range tuned to 40 kHz (response bench) and low range at ITUNE = 100 nA (itune_sweep bench), typical, extracted.
+
+![Centre frequency against ITUNE](tuning_f0.png)
+
+Figure 2. Centre frequency against ITUNE in both ranges at the default Q code, with the ranges that the tuning must cover in grey. itune_sweep bench at typical, slow and fast, extracted.
+
+![Q against ITUNE](tuning_q.png)
+
+Figure 3. Q against ITUNE in both ranges at the default Q code. itune_sweep bench at typical, slow and fast, extracted.
+
+![Centre frequency against the mid-rail source resistance](mid_rail.png)
+
+Figure 4. Centre frequency at ITUNE = 100 nA against the source resistance of VMID (parameter rmid, 1 Ohm standing in for 0). centre bench at typical, slow and fast, extracted.
+
+![Output noise spectrum](noise.png)
+
+Figure 5. Output noise current density, tuned to 40 kHz, with the 32 to 48 kHz band of the noise row in grey. noise_spectrum bench at the slow corner and 70 C, extracted.
+
+![THD against input amplitude](thd.png)
+
+Figure 6. THD (harmonics 2 to 5) of a 40 kHz tone against its peak amplitude, tuned to 40 kHz. thd bench at typical, slow and fast, extracted. The model's curve is drawn from the model's output file once the model exists, and the figure says so while it is missing.
+
+![Step response](step.png)
+
+Figure 7. Output current after a 5 nA input step at the default Q code, high range tuned to 40 kHz and low range at ITUNE = 100 nA. step bench at typical, extracted.
+
+![Histogram of the centre frequency over 100 mismatch samples](mismatch_f0.png)
+
+Figure 8. Centre frequency at ITUNE = 100 nA over 100 mismatch samples with signoff's fixed seeds 1 to 100. centre bench at typical, extracted, from the run of `make mismatch` on commit 09bb5fe.
+
+![Floorplan of the gyrator](layout.png)
+
+Figure 9. Floorplan of the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and the two plates of C1 below. Written by layout/gyrator.py (`make layout-png`).
+
+## Application notes
+
+### Q against range and tuning
+
+The conveyor poles and the centre frequency both scale with the conveyor currents, so the excess phase of the gyrator loop stays nearly constant over tuning and range. The 10 MOhm of the source does not scale, so its share of the tank's loss grows as the conveyor currents fall, and Q falls in the low range and at low ITUNE (Figure 3). At the default code Q runs from 4.50 to 4.84 over the high range and from 3.74 to 4.63 over the low range, across the three corners. A source of lower resistance lowers Q further.
+
+### Mid-rail source resistance
+
+The mid-rail's source resistance adds to Rx2 and is part of L. At typical the centre frequency is 41.72 kHz from a stiff mid-rail (1 Ohm), 40.31 kHz through the nominal 10 kOhm and 39.01 kHz through 20 kOhm, so it falls by about 0.34% for each kOhm (Figure 4). The tuning rows were run at 10 kOhm.
+
+### Tuning law
+
+The centre frequency is not quite proportional to ITUNE. At typical it is 0.52 and 1.88 times its nominal value at 0.5 and 2 times ITUNE (Figure 2). On the first cut the mid-rail resistance above was the largest cause, ahead of the onset of moderate inversion in CCII2's pair and drain-voltage errors in the mirrors that set the conveyor currents.
+
+### Power-up
+
+After VDD and the logic pins ramp from 0 V in 10 us, OUT carries a transient of up to 521 nA (slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after at most 446 us. The receiver should ignore OUT for the first millisecond after power-up.
