@@ -243,7 +243,7 @@ def thd(out, corners, model, output, note):
     # Two columns, peak input (nA) and THD (%), with a heading line.
     if model and Path(model).is_file():
         rows = np.array(read_table(model, ("peak_na", "thd_pct")))
-        axes.loglog(rows[:, 0], rows[:, 1], "k--", label="model, typical")
+        axes.loglog(rows[:, 0], rows[:, 1], "k--", label="model")
     else:
         axes.text(0.03, 0.93, f"model curve missing: no {model}", transform=axes.transAxes, fontsize=7,
                   color="tab:red")

@@ -172,6 +172,10 @@ The mid-rail's source resistance adds to Rx2 and is part of L. At typical the ce
 
 The centre frequency is not quite proportional to ITUNE. At typical it is 0.52 and 1.88 times its nominal value at 0.5 and 2 times ITUNE (Figure 2). On the first cut the mid-rail resistance above was the largest cause, ahead of the onset of moderate inversion in CCII2's pair and drain-voltage errors in the mirrors that set the conveyor currents.
 
+### Linearity
+
+With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, against an HD3 of -79 to -92 dBc, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB.
+
 ### Power-up
 
 After VDD and the logic pins ramp from 0 V in 10 us, OUT carries a transient of up to 521 nA (slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after at most 446 us. The receiver should ignore OUT for the first millisecond after power-up.
