@@ -10,7 +10,7 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 
 ## Function
 
-The resonator is a parallel tank on the input node T. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors (CCII1, CCII2) and the grounded MIM capacitor C1, and the tank capacitor C2 sits on T. The X-port resistance of each conveyor, Rx = 2 n UT / (K I_T), follows its bias current, and every conveyor current follows ITUNE, so the centre frequency follows ITUNE too. A third conveyor (CCII3) loads the tank through its X port to set Q and copies the tank current to OUT. The RANGE pin divides every conveyor current by 4, which moves the centre frequency from 40 kHz to 10 kHz at the same ITUNE. The Q pins set the current of CCII3 alone, so they move Q and leave the centre frequency almost unchanged.
+The resonator is a parallel tank on the input node T. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors (CCII1, CCII2) and the grounded MIM capacitor C1, and the tank capacitor C2 sits on T. The X-port resistance of each conveyor, Rx = 2 n UT / (K I_T), follows its bias current, and every conveyor current follows ITUNE, so the centre frequency follows ITUNE too. A third conveyor (CCII3) loads the tank through its X port to set Q and copies the tank current to OUT. The RANGE pin divides every conveyor current by 4, which moves the centre frequency from 40 kHz to 10 kHz at the same ITUNE. The Q pins set the current of CCII3 alone, so they move Q and leave the centre frequency almost unchanged (40.03 to 39.98 kHz over the four codes at typical, response bench, extracted).
 
 ```
           ITUNE  IREF  RANGE  Q1  Q0         VMID
@@ -72,7 +72,7 @@ The figures below come from one `signoff run signoff/bandpass.toml` on commit 60
 | slow | ss | 1.62 | 0 | high |
 | fast | ff | 1.98 | 70 | low |
 
-In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias and C2 ran from their schematics. signoff labels these rows "on the schematic" because bias has no layout. Every run's cells file was checked with scripts/check_extracted.py.
+In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias and C2 ran from their schematics. signoff labels these rows "on the schematic" because bias has no layout. Every run's cells file was checked with scripts/check_extracted.py. The Limit column gives the specification's limit, and a limit marked (own) is a row that the project added after the design review.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -81,22 +81,22 @@ In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 
 | | ITUNE = 100 nA, typical corner | 38 to 42 | | 40.31 | | kHz | centre | extracted |
 | Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.25 | 5.63 | 5.72 | kHz | tuning | extracted |
 | | ITUNE = 200 nA | at least 11 | 19.97 | 21.11 | 21.42 | kHz | tuning | extracted |
-| | ITUNE = 100 nA | 8 to 12.5 | 10.27 | 10.94 | 11.10 | kHz | tuning | extracted |
+| | ITUNE = 100 nA | 8 to 12.5 (own) | 10.27 | 10.94 | 11.10 | kHz | tuning | extracted |
 | Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | | 0.0171 | | | centre | extracted |
 | Q | tuned to 40 kHz | 3.5 to 7 | 4.70 | 4.74 | 4.79 | | response | extracted |
 | Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.0049 | 0.0051 | 0.0053 | | response | extracted |
-| | worst of the four Q codes | at most 0.1 | 0.0167 | 0.0176 | 0.0186 | | response | extracted |
-| | low range, ITUNE = 100 nA | at most 0.1 | 0.0020 | 0.0020 | 0.0025 | | response | extracted |
+| | worst of the four Q codes | at most 0.1 (own) | 0.0167 | 0.0176 | 0.0186 | | response | extracted |
+| | low range, ITUNE = 100 nA | at most 0.1 (own) | 0.0020 | 0.0020 | 0.0025 | | response | extracted |
 | Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -1.05 | -0.92 | -0.85 | dB | tone | extracted |
-| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -2.81 | -2.47 | -2.31 | dB | tuning | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 (own) | -2.81 | -2.47 | -2.31 | dB | tuning | extracted |
 | HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -92.0 | -91.3 | -79.4 | dBc | tone | extracted |
 | Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 | | 0.306 | | nA rms | noise | extracted |
 | Supply current | typical corner | at most 4.5 | | 4.07 | | uA | supply | extracted |
 | Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.59 | 0.70 | 0.91 | % | supply_shift | extracted |
 | Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.9 | 91.0 | 91.1 | deg | loop | extracted ccii1 and ccii |
 | Start-up settling | VDD from 0 V in 10 us | at most 1000 | 366 | 394 | 415 | us | startup | extracted |
-| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 14.7 | 15.9 | 16.4 | mV | follow | extracted, each conveyor |
-| CCII1's Rz over its Rx | 40 kHz | at least 100 | 145 | 149 | 152 | | rz | extracted ccii1 |
+| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 (own) | 14.7 | 15.9 | 16.4 | mV | follow | extracted, each conveyor |
+| CCII1's Rz over its Rx | 40 kHz | at least 100 (own) | 145 | 149 | 152 | | rz | extracted ccii1 |
 | Model centre-frequency error | model against transistors | at most 3 | | model not built yet | | % | model | model |
 | Dynamic range at 1% THD (stretch) | | at least 26 | | model not built yet | | dB | model | model |
 
@@ -120,7 +120,7 @@ The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at t
 
 ## Typical performance curves
 
-Every figure below is written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in its caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit 549b946, whose cells are those of commit 09bb5fe.
+Every figure below is written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in its caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit c9065d4, whose cells are those of commit 09bb5fe, in about 10 minutes on two cores.
 
 ![Current gain of every Q code in both ranges](gain.png)
 
