@@ -120,7 +120,7 @@ The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at t
 
 ## Typical performance curves
 
-Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in its caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit c9065d4, whose cells are those of commit 09bb5fe, in about 10 minutes on two cores.
+Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in each caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit c9065d4, whose cells are those of commit 09bb5fe, in about 10 minutes on two cores.
 
 ![Current gain of every Q code in both ranges](gain.png)
 
