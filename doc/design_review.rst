@@ -39,7 +39,7 @@ First review
      - Matching and excess phase pull against each other. At device areas that keep phi small, sigma of f0 is about 3% and half of all seed sets fail.
      - serious
      - Phi is accepted and centred in Q (R1), so the devices that set Rx and alpha can be sized for matching.
-     - f0_mismatch (30 samples); a 100-sample run as a make target is not built yet (pending)
+     - f0_mismatch (30 samples); 100 samples of f0 and Q at typical (``make mismatch``, recorded in doc/mismatch.md)
    * - R6
      - The noise budget left out the gyrator's gain on CCII1's noise.
      - minor
@@ -54,7 +54,7 @@ First review
      - The fixed 10 MOhm source resistance does not scale with Rx, so Q moves with range and tuning.
      - minor
      - Stated in the datasheet, with the low-range figures of the tuning and response benches.
-     - lo_nominal, lo_gain and lo_decay rows; the datasheet's Q curve is not built yet (pending)
+     - lo_nominal, lo_gain and lo_decay rows; Q against ITUNE and range in the datasheet (Figure 3, ``make datasheet-plots``)
 
 Second review
 -------------
@@ -117,7 +117,7 @@ The third review read the first transistor cut and the revised plan for layout a
      - The mid-rail source resistance is part of L, so f0 moves with it.
      - serious
      - The benches take the mid-rail resistance as a parameter (rmid, 10 kOhm by default). The model reads it from the fixture and puts it in series with Rx2, and the datasheet will give f0 against it.
-     - a run of the centre bench at 1 Ohm and 10 kOhm (README); model_f0_error, 0.71 to 0.89% over typical, slow, fast and slow at 70 C (doc/model.md); the datasheet curve is not built yet (pending)
+     - a run of the centre bench at 1 Ohm and 10 kOhm (README); model_f0_error, 0.71 to 0.89% over typical, slow, fast and slow at 70 C (doc/model.md); f0 against the mid-rail resistance in the datasheet (Figure 4, ``make datasheet-plots``)
    * - R12
      - Mirror copies whose drains follow VDD (XMBL, XMDC, XMZP) move I_T and K with the supply.
      - serious

@@ -46,6 +46,6 @@ def test_two_settings_of_one_corner_fail(tmp_path):
 
 def test_missing_runs_fail_without_a_plot(tmp_path):
     output = tmp_path / "thd.png"
-    assert plot_datasheet.main(["--note", "test", "thd", str(tmp_path), str(output)]) == 1
+    assert plot_datasheet.main(["--note", "test", "thd", str(tmp_path), str(output), "--model", str(tmp_path)]) == 1
     assert plot_datasheet.main(["--note", "test", "histogram", str(tmp_path), str(output), "--samples", "100"]) == 1
     assert not output.exists()

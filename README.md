@@ -1,6 +1,6 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.1 uA from 1.8 V at typical (supply bench, extracted). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.1 uA from 1.8 V at typical (supply bench, extracted). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
 
 ```
           ITUNE  IREF  RANGE  Q1  Q0         VMID
@@ -23,7 +23,7 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 
 ## Results
 
-The figures below come from one `signoff run signoff/bandpass.toml` on commit 09bb5fe, with no mismatch except the 30-sample row, and the two model rows from the model bench on commit e08baa3. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only), and bias and C2 run from their schematics. signoff labels each row "on the schematic" because bias has no layout. The runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. The Netlist column says where each figure came from.
+The figures below come from one `signoff run signoff/bandpass.toml` on commit 09bb5fe, with no mismatch except the 30-sample row, and the two model rows from the model bench on commit 685c924 (`make model-table`). CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only), and bias and C2 run from their schematics. signoff labels each row "on the schematic" because bias has no layout. The runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. The Netlist column says where each figure came from.
 
 | Row | Bench | Netlist | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|---|
@@ -89,14 +89,14 @@ The floorplan shows the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) and
 
 ### Model
 
-The model (model/, doc/model.md) predicts the filter from simulations of its blocks at each corner: complex Rx and alpha, port admittances, the pairs' DC transfer and the ports' noise of each extracted conveyor, C1 with the drawn node A, and C2, solved as one network with VMID and VREF. The model bench runs it beside the whole filter at nominal ITUNE (`make model-table`, commit e08baa3, extracted):
+The model (model/, doc/model.md) predicts the filter from simulations of its blocks at each corner: complex Rx and alpha, port admittances, the pairs' DC transfer and the ports' noise of each extracted conveyor, C1 with the drawn node A, and C2, solved as one network with VMID and VREF. The model bench runs it beside the whole filter at nominal ITUNE (`make model-table`, commit 685c924, extracted):
 
 | Figure (model / transistors) | Typical | Slow | Fast |
 |---|---|---|---|
-| f0 (kHz) | 40.63 / 40.31 | 38.64 / 38.36 | 41.29 / 40.93 |
-| Q | 4.63 / 4.74 | 4.59 / 4.69 | 4.67 / 4.79 |
+| f0 (kHz) | 40.63 / 40.31 | 38.64 / 38.36 | 41.29 / 40.92 |
+| Q | 4.63 / 4.74 | 4.59 / 4.69 | 4.66 / 4.79 |
 | Noise, 32 to 48 kHz (nA rms) | 0.273 / 0.276 | 0.256 / 0.258 | 0.283 / 0.287 |
-| HD3 at 5 nA peak (dBc) | -88.4 / -91.6 | -88.6 / -92.3 | -88.3 / -79.1 |
+| HD3 at 5 nA peak (dBc) | -88.5 / -92.1 | -88.6 / -92.4 | -88.3 / -79.1 |
 
 f0 is within 0.9% and Q and noise within 2.6% at every corner. HD3 is more than 10% off. At the output it is the sum of two nearly equal parts, CCII2's third-order current through the tank and CCII3's copied by Z3 (-82 and -85 dBc alone at typical), so it can lie anywhere from about -77 to -93 dBc with their relative phase. The model's static DC transfer carries no phase of its own, and what raises the transistors' HD3 by 13 dB at 70 C was not found. HD2, which sets the 1% THD point, is 0.8 to 2.3 dB below the transistors', so the transistors' dynamic range is likely nearer 39 dB than the model's 41 dB, still well above the 26 dB of the stretch row.
 
@@ -147,6 +147,7 @@ make plots                              # the response plot, into doc/response.p
 make layout                             # the drawn cells ccii, ccii1 and gyrator, into build/gds/
 make layout-png                         # the floorplan, into doc/layout.png
 make model-table                        # the model bench at every corner, into doc/model.md
+make datasheet-plots                    # the datasheet's curves into doc/ (about 15 min; needs make model-table and make mismatch first)
 make q-margin                           # Q with 0.1 pF on every inner node at the worst crossing, into doc/q_margin.md
 make crossings                          # every block's shortest bench at the six crossings, into doc/crossings.md
 make mismatch                           # 100 mismatch samples of f0 and Q at typical, into doc/mismatch.md
@@ -161,7 +162,7 @@ make mismatch                           # 100 mismatch samples of f0 and Q at ty
 | model/ | the model of errors and noise (Python, numpy and scipy) |
 | benches/ | ngspice decks, the shared fixture, and the loop command bench |
 | signoff/ | the two configurations (bandpass, gyrator), the locked limits and the pending list |
-| sim/ | configurations for the runs outside CI (crossings, Q margin) |
+| sim/ | configurations for the runs outside CI (crossings, Q margin, datasheet curves) |
 | scripts/ | gathering and plotting scripts for the recorded runs, the CI driver |
 | tests/ | unit tests of the measurement scripts, their cases, and the planted faults |
 | doc/ | design review table, design notes, recorded sweeps |

@@ -64,7 +64,7 @@ The logic pins are static. The testbenches drive them through 1 kOhm with 1 us e
 
 ## Electrical characteristics
 
-The figures below come from one `signoff run signoff/bandpass.toml` on commit 60312ee (its `spec/values.csv`), whose cells are those of commit 09bb5fe, with no mismatch except the two mismatch rows. Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating conditions, high range, default Q code, unless stated. A testbench that is tuned to 40 kHz searches ITUNE inside its own run. Typ is the typical corner, and Min and Max are taken over the typical, slow and fast corners:
+The figures below come from one `signoff run signoff/bandpass.toml` on commit 60312ee (its `spec/values.csv`), whose cells are those of commit 09bb5fe, with no mismatch except the 30-sample mismatch row, and the two model rows from the model bench on commit 685c924 (`make model-table`, doc/model.md). Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating conditions, high range, default Q code, unless stated. A testbench that is tuned to 40 kHz searches ITUNE inside its own run. Typ is the typical corner, and Min and Max are taken over the typical, slow and fast corners:
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -97,8 +97,8 @@ In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 
 | Start-up settling | VDD from 0 V in 10 us | at most 1000 | 366 | 394 | 415 | us | startup | extracted |
 | Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 (own) | 14.7 | 15.9 | 16.4 | mV | follow | extracted, each conveyor |
 | CCII1's Rz over its Rx | 40 kHz | at least 100 (own) | 145 | 149 | 152 | | rz | extracted ccii1 |
-| Model centre-frequency error | model against transistors | at most 3 | | model not built yet | | % | model | model |
-| Dynamic range at 1% THD (stretch) | | at least 26 | | model not built yet | | dB | model | model |
+| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.74 | 0.81 | 0.89 | % | model | model and extracted |
+| Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.0 | 41.1 | 41.1 | dB | model | model |
 
 The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there. The runs at the crossings of process, supply, temperature and passives (Corner crossings, extracted) hold every row that they judge.
 
@@ -120,7 +120,7 @@ The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at t
 
 ## Typical performance curves
 
-Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in each caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit c9065d4, whose cells are those of commit 09bb5fe, in about 10 minutes on two cores.
+Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in each caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit 685c924, with uncommitted changes to documents and tests only, whose cells are those of commit 09bb5fe, in about 15 minutes on two cores.
 
 ![Current gain of every Q code in both ranges](gain.png)
 
@@ -144,7 +144,7 @@ Figure 5. Output noise current density, tuned to 40 kHz, with the 32 to 48 kHz b
 
 ![THD against input amplitude](thd.png)
 
-Figure 6. THD (harmonics 2 to 5) of a 40 kHz tone against its peak amplitude, tuned to 40 kHz. thd bench at typical, slow and fast, extracted. The model's curve is drawn from the model's output file once the model exists, and the figure says so while it is missing.
+Figure 6. THD (harmonics 2 to 5) of a 40 kHz tone against its peak amplitude, tuned to 40 kHz. thd bench at typical, slow and fast, extracted. The dashed curves are the model's at nominal ITUNE, from the model bench's runs of `make model-table` at the same corners.
 
 ![Step response](step.png)
 
@@ -174,7 +174,7 @@ The centre frequency is not quite proportional to ITUNE. At typical it is 0.52 a
 
 ### Linearity
 
-With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, against an HD3 of -79 to -92 dBc, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB.
+With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, against an HD3 of -79 to -92 dBc, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB. The model reaches 1% THD at 47 to 51 nA peak at nominal ITUNE (model bench, doc/model.md), below the transistors' 66 nA tuned to 40 kHz. That difference was not broken down.
 
 ### Power-up
 
