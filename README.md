@@ -129,7 +129,7 @@ The benches source IREF and ITUNE from the VDD supply, so the supply current inc
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/gyrator.toml` ends in `SIGNOFF PASS`, and `signoff run signoff/bandpass.toml` ends in `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` (the datasheet) are not done yet. `make layout` draws the cells that both configurations extract, and `make test` builds it first.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/gyrator.toml` and `signoff run signoff/bandpass.toml` both end in `SIGNOFF PASS` (commit 8abbe1f), and `signoff/pending` is empty. `make layout` draws the cells that both configurations extract, and `make test` builds it first.
 
 On a fresh machine:
 
