@@ -4,6 +4,10 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import data  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -20,30 +24,12 @@ def fail(message):
 
 # SPLIT THE CONVEYOR
 def read_subckt(path, name, needed=True):
-    with open(path) as netlist:
-        text = netlist.read()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    body = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if body is None:
-            if key == ".subckt" and len(words) > 1 and words[1].lower() == name:
-                body = [line]
-        else:
-            body.append(line)
-            if key == ".ends":
-                return body
-    if needed or body is not None:
-        fail("no complete subcircuit %s in %s" % (name, path))
-    return None
+    try:
+        return data.read_subckt(path, name)
+    except data.ModelError as error:
+        if needed:
+            fail(str(error))
+        return None
 
 
 # The X-side drains of the N and P pairs, by net. An extracted conveyor keeps the schematic's
