@@ -12,6 +12,7 @@ from model import data  # noqa: E402
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+SUPPLIES = Path(__file__).resolve().parent / "supplies.inc"
 
 CONVEYORS = ("ccii1", "ccii2", "ccii3")
 RANGES = (1, 0)
@@ -121,19 +122,8 @@ def write_deck(case, loads, cells):
         ".include %s" % NETLIST,
         ".include ccii_split.spice",
         "",
-        "* SOURCES AS IN THE FIXTURE",
-        ".param range_on=1",
-        "VDD VDD 0 {vdd}",
-        "VMIDSRC VMIDSRC 0 {vmid}",
-        "RMID VMIDSRC VMID 10k",
-        "IIREF VDD IREF 100n",
-        "IITUNE VDD ITUNE 100n",
-        "VRANGE RANGEDRV 0 {range_on*vdd}",
-        "RRANGE RANGEDRV RANGE 1k",
-        "VQ1 Q1DRV 0 {vdd}",
-        "RQ1 Q1DRV Q1 1k",
-        "VQ0 Q0DRV 0 0",
-        "RQ0 Q0DRV Q0 1k",
+        "* SOURCES OF EVERY BENCH",
+        ".include %s" % SUPPLIES,
         "XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias",
         "",
     ]
@@ -151,7 +141,7 @@ def write_deck(case, loads, cells):
     # Each conveyor gets a voltage and a current injection run (Tian), one at a time.
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for range_on in RANGES:
-        control.append("alterparam range_on=%d" % range_on)
+        control.append("alterparam range_level=%s" % ("{vdd}" if range_on else "0"))
         control.append("reset")
         for name in CONVEYORS:
             node = loads[name][0]
