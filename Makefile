@@ -10,7 +10,7 @@ CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup layout layout-png bench test rx-sweep q-margin plots datasheet-plots crossings mismatch model-table clean
+.PHONY: all setup layout layout-png bench test tables rx-sweep q-margin plots datasheet-plots crossings mismatch model-table clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -37,11 +37,20 @@ bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CI CHECK
+# The pair-diffusion test reads the extraction of the drawn conveyors.
 test: $(SETUP) layout
+	signoff extract signoff/gyrator.toml
 	$(PYTHON) -m pytest -q tests
 	bash scripts/signoff_all.sh
 
-# RX AGAINST Y COMMON MODE, SLOW AND FAST
+# RESULTS TABLES
+# From the last `signoff run` of both configurations, into the README and the datasheet.
+tables: $(SETUP)
+	$(PYTHON) scripts/results_tables.py --run build/signoff/bandpass --gyrator-run build/signoff/gyrator \
+		--limits signoff/bandpass.limits.toml signoff/bandpass.toml signoff/gyrator.limits.toml \
+		--source "$(SOURCE)" --readme README.md --datasheet doc/datasheet.md
+
+# RX SWEEP
 rx-sweep: $(SETUP)
 	@mkdir -p build/rx_sweep
 	for corner in slow fast; do \
@@ -50,7 +59,7 @@ rx-sweep: $(SETUP)
 	done
 	$(PYTHON) scripts/rx_sweep_table.py slow=build/rx_sweep/slow.txt fast=build/rx_sweep/fast.txt > doc/rx_sweep.md
 
-# Q WITH 0.1 PF ON EACH INNER NODE, WORST CROSSING
+# Q MARGIN
 # The capacitors go into the extracted conveyors and gyrator, which every filter bench simulates.
 Q_MARGIN_RUN := signoff sim sim/q_margin.toml response --corner crossing --out build/q_margin/run
 q-margin: $(SETUP) layout
@@ -63,7 +72,7 @@ q-margin: $(SETUP) layout
 	$(PYTHON) scripts/q_margin.py report build/q_margin/run/spec/response/crossing/run.log \
 		"ss, 0 C, 1.62 V, resistors and capacitors low" "make q-margin" "extracted conveyors and gyrator" > doc/q_margin.md
 
-# RESPONSE OF EVERY Q CODE, TYPICAL
+# RESPONSE PLOT
 plots: $(SETUP) layout
 	signoff sim $(CONFIG) response --corner typical --samples 0
 	$(PYTHON) scripts/plot_response.py build/signoff/bandpass.sim.response/spec/response/typical doc/response.png
@@ -95,7 +104,7 @@ datasheet-plots: $(SETUP) layout
 	$(PYTHON) scripts/plot_datasheet.py --note "(make datasheet-plots) from centre, make mismatch on $(MISMATCH_SOURCE)" \
 		histogram $(MISMATCH_RUN) doc/mismatch_f0.png --samples $(MISMATCH_SAMPLES)
 
-# SHORTEST BENCHES AT THE CROSSINGS
+# CROSSINGS
 # One bench at one crossing per call. A failed run or a missed row is recorded in the table,
 # and the gathering step then exits non-zero.
 crossings: $(SETUP)
@@ -114,7 +123,7 @@ crossings: $(SETUP)
 	$(PYTHON) scripts/gather_runs.py crossings build/crossings --corners sim/crossing_corners.toml \
 		--gyrator signoff/gyrator.toml --source "$(SOURCE)" -o doc/crossings.md
 
-# MISMATCH SAMPLES OF F0 AND Q, TYPICAL
+# MISMATCH
 mismatch: $(SETUP)
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
@@ -123,7 +132,7 @@ mismatch: $(SETUP)
 	$(PYTHON) scripts/gather_runs.py mismatch build/mismatch --samples $(MISMATCH_SAMPLES) \
 		--source "$(SOURCE)" -o doc/mismatch.md
 
-# MODEL BESIDE THE TRANSISTORS, THREE CORNERS AND THE NOISE ROW'S SLOW, 70 C
+# MODEL TABLE
 MODEL_RUNS := build/model_table
 model-table: $(SETUP) layout
 	rm -rf $(MODEL_RUNS)

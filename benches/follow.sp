@@ -2,7 +2,7 @@
 .include supplies.inc
 
 * CONVEYORS ON THEIR FILTER BIAS
-XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias
+.include frontend.inc
 VY Y 0 {vmid}
 XCCII1 VDD 0 Y X1 VMID IB1 ccii1
 XCCII2 VDD 0 Y X2 VMID IB2 ccii

@@ -7,12 +7,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import data  # noqa: E402
+from model import data, netlist  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 SUPPLIES = Path(__file__).resolve().parent / "supplies.inc"
+FRONTEND = Path(__file__).resolve().parent / "frontend.inc"
 
 CONVEYORS = ("ccii1", "ccii2", "ccii3")
 RANGES = (1, 0)
@@ -101,15 +102,31 @@ ONE_PF_LOADS = {
     "ccii2": ("X_ccii2", "1p"),
     "ccii3": ("X_ccii3", "1p"),
 }
-BIAS_PINS = {"ccii1": "IB1", "ccii2": "IB2", "ccii3": "IB3"}
+def bias_pins():
+    try:
+        return {name: pins["IB"] for name, (_, pins) in netlist.conveyors().items()}
+    except data.ModelError as error:
+        fail(str(error))
+
+
+def tank_plates():
+    try:
+        return netlist.tank_plates()
+    except data.ModelError as error:
+        fail(str(error))
+
+
+BIAS_PINS = bias_pins()
 
 
 def load_lines(node, load):
     if load == "1p":
         return ["C%s %s 0 1p" % (node, node)]
     if load == "tank":
-        lines = ["XC%s_%d %s 0 sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5" % (node, unit, node)
-                 for unit in range(12)]
+        lines = []
+        for line in tank_plates():
+            words = line.split()
+            lines.append(" ".join(["%s_%s" % (words[0], node), node, "0"] + words[3:]))
         lines += ["CS%s %s 0 2p" % (node, node), "RS%s %s VMID 10meg" % (node, node)]
         return lines
     return []
@@ -124,7 +141,7 @@ def write_deck(case, loads, cells):
         "",
         "* SOURCES OF EVERY BENCH",
         ".include %s" % SUPPLIES,
-        "XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias",
+        ".include %s" % FRONTEND,
         "",
     ]
     for name in CONVEYORS:

@@ -2,7 +2,7 @@
 .include supplies.inc
 
 * CCII1 ON ITS FILTER BIAS
-XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias
+.include frontend.inc
 XCCII1 VDD 0 VREF X Z IB1 ccii1
 IX 0 X dc 0 ac 0
 CX X 0 1p

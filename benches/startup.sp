@@ -3,7 +3,7 @@
 
 * VDD and the logic pins ramp from 0 V together.
 .include fixture.inc
-.param vdd_start=0 logic_edge=10u
+.param vdd_start=0 logic_edge=10u en_start=0
 
 * Trapezoidal integration leaves an undamped ripple on the supply current after the step at
 * t = 0, which fills the 2% band; gear damps it.

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF
+.subckt bias VDD VSS VMID IREF ITUNE RANGE Q1 Q0 EN IB1 IB2 IB3 ICAL ICMP VREF
 
 * LOGIC DECODE
 XMRP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
@@ -7,18 +7,35 @@ XMQ0P Q0B Q0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XMQ0N Q0B Q0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
 XMQ1P Q1B Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
 XMQ1N Q1B Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
+
+* ENABLE
+* With EN low the trim sources nothing and the IREF pin is opened, so every leg below stops.
+* The clamps park the mirror and cascode gates at their off rails, so no node drifts into conduction.
+XMOT ITUNE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, long for low leakage while on
+XMOV VCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
+XMOP PCAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
+XMOB PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
+XMOI IREFD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
+XMSI IREF EN IREFD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pin switch, a few mV at 100 nA
 
 * TUNING REFERENCE DIODE
-* One unit is ITUNE/32 and 1.5 um of width at l=4.
-XMT1 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units, near the output finger width
+* One unit is ITUNE/64 and 1.5 um of width at l=4. Eight fingers halve every leg's current against
+* four, so the conveyors' IB diodes run at half a unit.
+XMT1 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units of 64, near the output finger width
 XMT2 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
 XMT3 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
 XMT4 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
+XMT5 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
+XMT6 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
+XMT7 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
+XMT8 ITUNE ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units
 
 * LOW RANGE DIODES
-* The switch sits on top of three reference copies, so the output legs carry no switch.
+* The switch sits on top of three times the reference fingers, so the output legs carry no switch.
 * With RANGE high the copies pull their own drains to VSS and stop conducting.
-XMSR ITUNE RANGEB LOWDRAIN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries 3/4 of 200 nA with a few mV drop
+XMSR ITUNE RANGEB LOWDRAIN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 3/4 of 280 nA with a few mV drop
 XML1 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
 XML2 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
 XML3 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
@@ -31,6 +48,18 @@ XML9 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 XML10 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
 XML11 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
 XML12 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML13 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML14 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML15 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML16 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML17 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML18 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML19 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML20 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML21 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML22 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML23 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
+XML24 LOWDRAIN ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XMT1
 
 * CASCODE GATE
 * Two stacked diodes at the output current density put every output bottom drain at the ITUNE voltage.
@@ -74,16 +103,25 @@ XMC1BT Q1TOP ITUNE Q1MIDB VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 p
 XMC1BM Q1MIDB ITUNE Q1BOTB VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ reference finger
 XMC1BB Q1BOTB ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ reference finger
 
+* CAL SOURCE AND COMPARATOR LEGS
+* The calsource and the comparator open these drains while CAL is low.
+XMKC ICAL VCAS KCBOT VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ cascode, same W/L as its bottom
+XMKB KCBOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=4 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 7.2 units, IB2/5, so I_CAL follows ITUNE, the trim and RANGE
+XMCM ICMP IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1/10 of XMI, the comparator's 10 nA, fixed while ITUNE tunes
+
 * REPLICA BIAS FROM IREF
-XMI IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4 at 100 nA
-XMIO PBIAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/8 takes IREF/32
+XMI IREFD IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4 at 100 nA
+XMIO PBIAS IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/8 takes IREF/32
 XMPD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 1/2 at 3 nA
 XMPO RGATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMPD
 * Keep the replica wide: its gate sits near 1.42 V at ss, and XMPO needs 0.15 V to stay saturated.
 XMRR RGATE RGATE VMID VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ W/L 20 at 3 nA, deep weak inversion
 
 * VREF FILTER
+* XCG holds XMRES's gate to its quiet end at 40 kHz. Left to the replica, the gate follows VMID
+* through 12 Mohm, and the exponential turns that swing into VREF harmonics, 13 dB of HD3 at 70 C.
 XMRES VMID RGATE VREF VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica copy, UT/I is about 8 Mohm
+XCG RGATE VREF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, some ten times the gate's capacitance to VSS
 XC1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ three plates give about 4.1 pF for a 4 kHz corner
 XC2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ see XC1
 XC3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ see XC1
@@ -105,4 +143,7 @@ CWQ1LEG Q1LEG VSS 5f
 CWQ1TOP Q1TOP VSS 5f
 CWPBIAS PBIAS VSS 5f
 CWRGATE RGATE VSS 10f
+CWENB ENB VSS 2f
+CWIREFD IREFD VSS 5f
+CWKCBOT KCBOT VSS 5f
 .ends bias

@@ -1,27 +1,22 @@
-* CCII1: the conveyor with its X and Z mirrors at K = 1/3, Rx = 2 n UT / (K I_T)
-* IB1 is three times the IB of a K = 1 conveyor, so Rx is unchanged and every inner node
-* (FA, FB, DA, DB, PB) carries three times the current at a third of the impedance, which cuts
-* the gyrator's excess phase. Each mirror is 3:1 on identical fingers.
-
 .subckt ccii1 VDD VSS Y X Z IB
 
 * BIAS FROM IB
-* Every leg below is a whole multiple of the IB diode, so one unit carries I_T/4.
-XMBP_1 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit, 320 um2 because its mismatch goes straight into I_T
-XMBP_2 BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
-XMBL_1 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 fingers of 20: one unit into the nfet reference, sized as XMBP
-XMBL_2 BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 2
-XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching
-XMKP_1 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: cascode of the IB diode, so XMBP's drain sits where XMBL's does
-XMKP_2 IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
-XMKL_1 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers of 10: copy of XMKP, holds XMBL's drain off VDD
-XMKL_2 BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger 2 of 2
+* One unit carries I_T/4, and the IB diode half a unit, so that the bias legs cost half as much.
+XMBP BPD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half a unit, 160 um2 because its mismatch goes straight into I_T
+XMBL BLD IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XMBP: half a unit into the nfet reference, which the tail's eight fingers take back to I_T
+XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 um2 for tail matching, one tail finger at half a unit
+XMKP IB CP BPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode of the IB diode, so XMBP's drain sits where XMBL's does
+XMKL BN CP BLD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of XMKP, holds XMBL's drain off VDD
 
 * N PAIR AND TAIL
-XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 fingers of 20: 4 units: I_T sets Rx, DC only so area is free
-XMTN_2 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 4
-XMTN_3 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 4
-XMTN_4 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 4
+XMTN_1 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8 fingers of 20 on XMBN's half unit: I_T sets Rx, DC only so area is free
+XMTN_2 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 2 of 8
+XMTN_3 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 3 of 8
+XMTN_4 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 4 of 8
+XMTN_5 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 5 of 8
+XMTN_6 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 6 of 8
+XMTN_7 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 7 of 8
+XMTN_8 SN BN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ finger 8 of 8
 XMN1_1 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 fingers of 5: W/L 20 keeps 2x ITUNE of CCII2 in weak inversion
 XMN1_2 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 2 of 4
 XMN1_3 FA Y SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger 3 of 4
@@ -92,6 +87,8 @@ XMPB_2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMPB_3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ finger 3 of 3
 
 * CLASS-AB X STAGE, K = 1/3
+* IB1 is three times a K = 1 conveyor's IB, so Rx is unchanged while every inner node runs at
+* three times the current and a third of the impedance, which cuts the gyrator's excess phase.
 XMXP X PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of XMPB, K = 1/3 of the source half on identical fingers
 XMXN X DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of XMDA, K = 1/3 of the sink half
 
@@ -99,5 +96,24 @@ XMXN X DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10
 XMZP ZPD PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMXP, so alpha rests on identical devices; its cascode leaves alpha about 1% low
 XMKZ Z CP ZPD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode at the density of XMCA, holds XMZP's drain off VDD while Z swings millivolts
 XMZN Z DA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMXN
+
+* DUMMIES
+* Shorted fingers at the ends of the pair and mirror islands, on the island's own diffusion.
+XMYN_1 SN VSS SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ N pair ends, as a pair finger
+XMYN_2 SN VSS SN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ see XMYN_1
+XMYX X VSS X VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ X end of the sink mirror, as its finger
+XMYD_1 DA VSS DA VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ DA ends of the sink mirror islands
+XMYD_2 DA VSS DA VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ see XMYD_1
+XMYD_3 DA VSS DA VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ see XMYD_1
+XMYZ Z VSS Z VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Z end of the sink mirror, as its finger
+XMYT DB VSS DB VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ DB end of the turn-up island
+XMYK PB VSS PB VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ PB end of the turn-up island
+XMYPX X VDD X VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ X end of the source mirror, as its finger
+XMYPB_1 PB VDD PB VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PB ends of the source mirror islands
+XMYPB_2 PB VDD PB VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see XMYPB_1
+XMYPB_3 PB VDD PB VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ see XMYPB_1
+XMYPZ ZPD VDD ZPD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ZPD end of the source mirror, as its finger
+XMYP_1 SP VDD SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P pair ends, as a pair finger
+XMYP_2 SP VDD SP VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ see XMYP_1
 
 .ends ccii1

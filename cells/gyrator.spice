@@ -1,5 +1,3 @@
-* Grounded inductor L = C1 Rx1 Rx2 at T, in parallel with Rx1
-
 .subckt gyrator VDD VSS VMID VREF T IB1 IB2
 XCCII1 VDD VSS VREF T A IB1 ccii1
 XCCII2 VDD VSS A VMID T IB2 ccii

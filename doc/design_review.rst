@@ -144,3 +144,68 @@ The third review read the first transistor cut and the revised plan for layout a
      - The model solves T, A, VMID, VREF and OUT together, with the bias block's VMID and VREF pins as a measured two-port.
      - the model bench prints its Q beside the transistors': 1.8 to 2.6% low over typical, slow, fast and slow at 70 C, with -0.007 to -0.009 of 1/Q from the VMID and VREF coupling (doc/model.md)
 
+
+Fourth review
+-------------
+
+The fourth review read the drawn filter and the plan for self-tuning and quiet enable. R18 and R21 to R26 concern the tuner and the whole loop, which come with the tuner's logic; until then they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - VREF's MOS resistor distorts at 70 C: HD3 of -77.7 dBc at typical and 70 C against -91.2 at 27 C.
+     - serious
+     - A 1 pF MIM (XCG) from the resistor's gate to VREF holds its gate-to-source voltage at 40 kHz. Left to the replica, the gate followed VMID through 12 MOhm. A capacitor to VMID made it worse (-76.2 dBc), one to VSS too (-75.7 dBc).
+     - hd3 at every corner; the tone bench at typical and 70 C before and after, recorded in doc/design_notes.md; the model's HD3 beside the transistors' (doc/model.md)
+   * - R18
+     - The low range starts in 1.17 to 1.28 ms, over the 1 ms of the start-up row.
+     - serious
+     - The tuner starts the bias in the high range and drops to the low range under MUTE.
+     - pending: the low range's start-up row comes with the tuner
+   * - R19
+     - Tuned to 40 kHz on slow silicon the supply passes 4.5 uA, and Q code 00 draws 4.38 uA at typical.
+     - serious
+     - Each conveyor's tail reference and IB diode now run at half a unit, on the same finger shapes as before, which saves about 0.25 uA at typical. Three attempts are recorded in doc/design_notes.md.
+     - supply_tuned (stretch) at every corner, worst Q code
+   * - R20
+     - The pairs' dummies sat on islands of their own, and both diffusion ends of each pair were Y-side fingers.
+     - minor
+     - The pairs are drawn AABB between a shorted dummy at each end of their own diffusion, so each side has one end finger. The summing mirrors get the same dummies, with X and Z at opposite ends.
+     - tests/test_pair_diffusion.py on the extraction of ccii and ccii1 (the drawing before the change gives 10 against 8 um2 on the N pair)
+   * - R21
+     - At I_CAL = 50 nA the gyrator compresses and the lock lands 4.2 to 7.5% high.
+     - serious
+     - I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/5 at half-unit IB), about 11 nA at typical, so it follows RANGE, ITUNE and the trim. The comparator is auto-zeroed.
+     - calsource bench (I_CAL and its imbalance in both ranges); comparator_offset. Pending: the lock at I_CAL and 2 I_CAL comes with the whole-loop bench
+   * - R22
+     - The successive approximation truncates, up to a whole step low.
+     - serious
+     - Round to the nearest code with an odd vote count.
+     - pending: the tuner's testbench
+   * - R23
+     - One code does not serve both ranges.
+     - serious
+     - One code for each range, RANGE synchronised, DONE low for a range not calibrated.
+     - pending: the whole-loop bench
+   * - R24
+     - The low range's timing rows fail by construction at fixed waits in time.
+     - serious
+     - Every wait counted in CLK cycles.
+     - pending: the whole-loop bench's lock time in each range
+   * - R25
+     - START with EN auto-zeroes a tank still starting.
+     - serious
+     - START held pending until the EN count expires; the auto-zero has its own count.
+     - pending: the whole-loop bench
+   * - R26
+     - The drive's 5th and 7th harmonics bias the lock by 0.12 to 0.21%.
+     - minor
+     - Budgeted and stated.
+     - pending: the lock error rows

@@ -6,13 +6,16 @@ import zlib
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model.data import read_subckt  # noqa: E402
+from model.netlist import CONVEYOR_CELLS, PORTS, instances  # noqa: E402
 
 # CONVEYOR DEVICES
 # name, type, finger width (um), length (um), fingers, drain gate source, row
 # Bulk follows the type: VSS for n, VDD for p.
 CCII = [
     ("XMBN", "n", 20, 8, 1, "BN BN VSS", "nref"),
-    ("XMTN", "n", 20, 8, 4, "SN BN VSS", "nref"),
+    ("XMTN", "n", 20, 8, 8, "SN BN VSS", "nref"),
     ("XMRL", "n", 0.5, 4, 1, "RL RL VSS", "nref"),
     ("XMCS", "n", 0.5, 4, 1, "CP RL VSS", "nref"),
     ("XMGU", "n", 2, 2, 1, "KG KG KM", "nref"),
@@ -35,37 +38,38 @@ CCII = [
     ("XMPD", "p", 10, 2, 2, "PT PT VDD", "ppair"),
     ("XMCA", "p", 10, 1, 2, "DA CP FA", "pcasc"),
     ("XMCC", "p", 10, 1, 2, "DB CP FB", "pcasc"),
-    ("XMKP", "p", 10, 1, 2, "IB CP BPD", "pcasc"),
-    ("XMKL", "p", 10, 1, 2, "BN CP BLD", "pcasc"),
+    ("XMKP", "p", 10, 1, 1, "IB CP BPD", "pcasc"),
+    ("XMKL", "p", 10, 1, 1, "BN CP BLD", "pcasc"),
     ("XMKZ", "p", 10, 1, 2, "Z CP ZPD", "pcasc"),
     ("XMCB", "p", 0.42, 10, 1, "CP CP CM", "pcasc"),
     ("XMCT", "p", 0.42, 10, 1, "CM CP VDD", "pcasc"),
     ("XMFA", "p", 17.5, 4, 4, "FA IB VDD", "pfold"),
     ("XMFB", "p", 17.5, 4, 4, "FB IB VDD", "pfold"),
-    ("XMBP", "p", 20, 8, 2, "BPD IB VDD", "pbias"),
-    ("XMBL", "p", 20, 8, 2, "BLD IB VDD", "pbias"),
+    ("XMBP", "p", 20, 8, 1, "BPD IB VDD", "pbias"),
+    ("XMBL", "p", 20, 8, 1, "BLD IB VDD", "pbias"),
     ("XMRB", "p", 10, 8, 1, "RL IB VDD", "pbias"),
     ("XMGP", "p", 10, 8, 1, "KG IB VDD", "pbias"),
 ]
 
-# ROWS, BOTTOM TO TOP
-# pair: the first two devices interdigitated with a dummy at each end; interleave: the same without dummies.
+# CONVEYOR ROWS
+# pair: the first two devices interdigitated AABB, so that one end finger is of each side;
+# interleave: ABBA. The flag puts a shorted dummy at each end of every island, on the island's diffusion.
 CCII_ROWS = [
-    ("nref", "plain"),
-    ("npair", "pair"),
-    ("nsum", "plain"),
-    ("psum", "plain"),
-    ("ppair", "pair"),
-    ("pcasc", "plain"),
-    ("pfold", "interleave"),
-    ("pbias", "plain"),
+    ("nref", "plain", False),
+    ("npair", "pair", True),
+    ("nsum", "XMXN XMXN XMDA XMDA XMZN XMZN | XMDB XMDB XMDC XMDC | XMKD XMKD", True),
+    ("psum", "plain", True),
+    ("ppair", "pair", True),
+    ("pcasc", "plain", False),
+    ("pfold", "interleave", False),
+    ("pbias", "plain", False),
 ]
 
 # Channel order from the rows outwards: inner nodes nearest, so their wires stay short.
 CCII_PORTS = ["VDD", "VSS", "Y", "X", "Z", "IB"]
 CCII_CHANNEL = ["FA", "FB", "DA", "DB", "PB", "SN", "PT", "CP", "RL", "BN", "DCD", "KG", "KM", "ZPD", "BPD", "BLD", "Y", "X", "Z", "IB", "VDD", "VSS"]
 
-# CCII1: X AND Z MIRRORS AT K = 1/3
+# CCII1 MIRRORS
 # The summing diodes keep three fingers, each the unit of a 3:1 mirror onto one X and one Z finger.
 # The XMKD gate leg and the Z cascode follow the smaller diode and the single Z finger.
 CCII1_OWN = {
@@ -86,25 +90,24 @@ CCII1 = [(name, *CCII1_OWN[name]) if name in CCII1_OWN else (name, *rest) for na
 
 # A finger plan puts X and Z one each side of the diode's middle finger, so K and alpha rest on neighbours.
 CCII1_ROWS = [
-    ("nref", "plain"),
-    ("npair", "pair"),
-    ("nmirror", "XMXN XMDA | XMDA | XMDA XMZN"),
-    ("nturn", "plain"),
-    ("psum", "XMXP XMPB | XMPB | XMPB XMZP"),
-    ("ppair", "pair"),
-    ("pcasc", "plain"),
-    ("pfold", "interleave"),
-    ("pbias", "plain"),
+    ("nref", "plain", False),
+    ("npair", "pair", True),
+    ("nmirror", "XMXN XMDA | XMDA | XMDA XMZN", True),
+    ("nturn", "plain", True),
+    ("psum", "XMXP XMPB | XMPB | XMPB XMZP", True),
+    ("ppair", "pair", True),
+    ("pcasc", "plain", False),
+    ("pfold", "interleave", False),
+    ("pbias", "plain", False),
 ]
 
 CONVEYORS = {"ccii": (CCII, CCII_ROWS), "ccii1": (CCII1, CCII1_ROWS)}
 
 # GYRATOR
-GYRATOR_CONVEYORS = {"CCII1": "ccii1", "CCII2": "ccii"}
-GYRATOR_PINS = {
-    "CCII1": {"VDD": "VDD", "VSS": "VSS", "Y": "VREF", "X": "T", "Z": "A", "IB": "IB1"},
-    "CCII2": {"VDD": "VDD", "VSS": "VSS", "Y": "A", "X": "VMID", "Z": "T", "IB": "IB2"},
-}
+# The conveyors' cells and nets come from the gyrator's schematic.
+GYRATOR_BODY = read_subckt(os.path.join(ROOT, "cells", "gyrator.spice"), "gyrator")
+GYRATOR_CONVEYORS = {name[1:]: cell for name, _, cell in instances(GYRATOR_BODY) if cell in CONVEYOR_CELLS}
+GYRATOR_PINS = {name[1:]: dict(zip(PORTS, nets)) for name, nets, cell in instances(GYRATOR_BODY) if cell in CONVEYOR_CELLS}
 # CCII1's pins face CCII2's across the gap, so a net left of another here keeps the stubs apart.
 GYRATOR_GAP = ["VSS", "VDD", "VREF", "IB1", "A", "T", "IB2", "VMID"]
 GYRATOR_PORTS = ["VDD", "VSS", "VMID", "VREF", "T", "IB1", "IB2"]
@@ -237,12 +240,13 @@ def orient(devices):
         return 0 if net in rails else 1
 
     best = {}
-    for left, right in set(options[0]):
+    # Ordered, so that ties between turns fall the same way in every run.
+    for left, right in dict.fromkeys(options[0]):
         best[(left, right)] = (cost(left) + cost(right), [(left, right)])
     for turns in options[1:]:
         step = {}
         for (left, right), (score, path) in best.items():
-            for next_left, next_right in set(turns):
+            for next_left, next_right in dict.fromkeys(turns):
                 if next_left != right:
                     continue
                 value = score + cost(next_right)
@@ -272,27 +276,39 @@ def planned_islands(row_devices, plan):
     return islands
 
 
-def islands_of(row_devices, style, rail):
+def with_dummies(islands, rail):
+    """A dummy finger at each end of every island, gate on the rail and both diffusions on the end net."""
+    padded = []
+    for width, fingers in islands:
+        left, right = fingers[0], fingers[-1]
+        padded.append((width, [Finger("dummy", left.left, left.left, rail, left.length)] + fingers
+                       + [Finger("dummy", right.right, right.right, rail, right.length)]))
+    return padded
+
+
+def islands_of(row_devices, style, rail, dummies=False):
     """Split a row into diffusion islands: lists of fingers that share diffusion."""
     if style not in ("plain", "pair", "interleave"):
-        return planned_islands(row_devices, style)
+        islands = planned_islands(row_devices, style)
+        return with_dummies(islands, rail) if dummies else islands
     islands = []
     rest = row_devices
     if style in ("pair", "interleave"):
         first, second = row_devices[0], row_devices[1]
-        pattern = "ABBA" * (first["fingers"] // 2) if first["fingers"] % 2 == 0 else "AB" * first["fingers"]
         if first["fingers"] != second["fingers"]:
             raise SystemExit("%s and %s must have equal fingers to interleave" % (first["name"], second["name"]))
+        if first["fingers"] % 2:
+            pattern = "AB" * first["fingers"]
+        elif style == "pair":
+            pattern = "AABB" * (first["fingers"] // 2)
+        else:
+            pattern = "ABBA" * (first["fingers"] // 2)
         single = lambda device: dict(device, fingers=1)
         sequence = [single(first if letter == "A" else second) for letter in pattern]
         fingers = orient(sequence)
         if fingers is None:
             raise SystemExit("%s and %s share no diffusion" % (first["name"], second["name"]))
-        pair = [fingers]
-        if style == "pair":
-            dummy = lambda: [Finger("dummy", rail, rail, rail, first["length"])]
-            pair = [dummy()] + pair + [dummy()]
-        islands += [(first["width"], island) for island in pair]
+        islands.append((first["width"], fingers))
         rest = row_devices[2:]
     group = []
     for device in rest:
@@ -303,7 +319,7 @@ def islands_of(row_devices, style, rail):
         group = trial
     if group:
         islands.append((group[0]["width"], orient(group)))
-    return islands
+    return with_dummies(islands, rail) if dummies else islands
 
 
 def parse(table):
@@ -318,7 +334,7 @@ def parse(table):
 class Row:
     """Geometry of one device row before it is placed: islands, regions, gates and wire tracks."""
 
-    def __init__(self, name, style, devices, x0):
+    def __init__(self, name, style, dummies, devices, x0):
         self.name = name
         self.kind = devices[0]["kind"]
         self.rail = RAIL[self.kind]
@@ -326,7 +342,7 @@ class Row:
         self.gates = []        # (net, x0, x1, island index)
         self.diffusions = []   # (x0, x1, width)
         x = x0
-        for index, (width, fingers) in enumerate(islands_of(devices, style, self.rail)):
+        for index, (width, fingers) in enumerate(islands_of(devices, style, self.rail, dummies)):
             start = x
             self.regions.append((fingers[0].left, x + SD / 2, x, x + SD, width))
             x += SD
@@ -345,12 +361,13 @@ def bars_of(row):
     """Poly bars: runs of gates of one net inside an island, each sent up or down without overlap."""
     groups = {}
     for net, x0, x1, island in row.gates:
-        key = (island, net)
+        # Dummies at both ends of an island get a bar each, so no rail bar spans the island.
+        key = (island, net, x0 if net == row.rail else None)
         low, high = groups.get(key, (x0, x1))
         groups[key] = (min(low, x0), max(high, x1))
     taken = {"up": [], "down": []}
     bars = []
-    for (island, net), (x0, x1) in sorted(groups.items(), key=lambda item: item[1][0]):
+    for (island, net, _), (x0, x1) in sorted(groups.items(), key=lambda item: item[1][0]):
         for side in ("up", "down"):
             if all(x1 + 0.3 < other0 or other1 + 0.3 < x0 for other0, other1 in taken[side]):
                 taken[side].append((x0, x1))
@@ -371,11 +388,11 @@ def draw_conveyor(layout, name, table, rows):
     track_x = {net: x_rows - 1.6 - PITCH * index for index, net in enumerate(channel)}
 
     built = []
-    for row_name, style in rows:
+    for row_name, style, dummies in rows:
         members = [device for device in devices if device["row"] == row_name]
         if not members:
             raise SystemExit("row %s has no devices" % row_name)
-        built.append(Row(row_name, style, members, x_rows))
+        built.append(Row(row_name, style, dummies, members, x_rows))
     x_right = max(row.x1 for row in built) + 0.6
 
     # A net needs a channel track where it appears in more than one band, and a row track where it
@@ -435,7 +452,7 @@ def draw_conveyor(layout, name, table, rows):
     y_top = y - 0.6
     drawing.box("nwell", x_rows - 0.5 - 0.3, nwell_y0, x_right + 0.3, y_top + 0.3)
 
-    # CHANNEL TRACKS AND PINS
+    # CHANNEL AND PINS
     x_ring = track_x[channel[-1]] - 1.6
     for port in CCII_PORTS:
         drawing.box("met2", x_ring - 2.0, pin_y[port] - TRACK / 2, track_x[port] + 0.2, pin_y[port] + TRACK / 2)
@@ -521,12 +538,15 @@ def draw_row(drawing, row, y, channelled, stub):
             drawing.box("met2", first - 0.2, yt - TRACK / 2, reach[net] + 0.16, yt + TRACK / 2)
 
     # Gates: poly from the diffusion to the bar, or just past it
-    sides = {}
-    for side, net, island, x0, x1 in bars:
-        sides[(island, net)] = side
+    def side_of(net, x0, x1, island):
+        for side, bar_net, bar_island, bar0, bar1 in bars:
+            if bar_net == net and bar_island == island and bar0 <= x0 and x1 <= bar1:
+                return side
+        raise SystemExit("row %s: gate of %s at %.2f has no bar" % (row.name, net, x0))
+
     for net, x0, x1, island in row.gates:
         width = row.diffusions[island][2]
-        if sides[(island, net)] == "up":
+        if side_of(net, x0, x1, island) == "up":
             drawing.box("poly", x0, y_core - ENDCAP, x1, y_core_top + BAR_GAP)
         else:
             drawing.box("poly", x0, y_core - BAR_GAP, x1, y_core + width + ENDCAP)
@@ -541,7 +561,8 @@ def draw_row(drawing, row, y, channelled, stub):
             level = bar0 - 0.35 - PITCH * levels["down"].index(net) - PITCH / 2
         yc = bar0 + BAR / 2
         drawing.box("poly", x0, bar0, x1, bar0 + BAR)
-        centres = [(gx0 + gx1) / 2 for gnet, gx0, gx1, gisland in row.gates if gisland == island and gnet == net]
+        centres = [(gx0 + gx1) / 2 for gnet, gx0, gx1, gisland in row.gates
+                   if gisland == island and gnet == net and x0 <= gx0 and gx1 <= x1]
         for x in centres:
             drawing.square("licon", x, yc, CONTACT)
             drawing.square("mcon", x, yc, CONTACT)

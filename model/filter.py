@@ -3,9 +3,11 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from model import netlist
 from model.conveyor import log_interp
 from model.data import ModelError
 from model.measure import band_rms, centre_and_q
+from model.reference import ReferenceTransfer, describe
 
 BOLTZMANN = 1.380649e-23
 
@@ -13,12 +15,29 @@ BOLTZMANN = 1.380649e-23
 T, A, MID, REF, OUT = range(5)
 NODES = 5
 
-# Ports of each conveyor in the filter (Y, X, Z).
-CONNECTIONS = {
-    "ccii1": (REF, T, A),
-    "ccii2": (A, MID, T),
-    "ccii3": (REF, T, OUT),
-}
+# Pins of the bias block and of the self-tuning blocks as model nodes.
+PIN_NODE = {"t": T, "m": MID, "r": REF}
+
+# Nets of bandpass that are model nodes. The mute switches, on, join Z3 to OUT.
+NODE_OF_NET = {"IN": T, "XGYRATOR.A": A, "VMID": MID, "VREF": REF, "OUT": OUT}
+
+
+def connections():
+    """Ports of each conveyor in the filter as model nodes (Y, X, Z), from the netlists."""
+    joined = netlist.unmuted()
+    found = {}
+    for name, (_, pins) in netlist.conveyors().items():
+        nodes = []
+        for port in "YXZ":
+            net = joined.get(pins[port], pins[port])
+            if net not in NODE_OF_NET:
+                raise ModelError("%s's %s port is on %s, which the model has no node for" % (name, port, net))
+            nodes.append(NODE_OF_NET[net])
+        found[name] = tuple(nodes)
+    return found
+
+
+CONNECTIONS = connections()
 
 
 @dataclass
@@ -36,6 +55,9 @@ class Filter:
     bias_noise_frequencies: np.ndarray = None
     bias_noise: dict = None     # mm, rr, mr power densities of the held pins' short-circuit currents
     wiring: dict = field(default_factory=dict)   # node -> further capacitance to ground, F
+    blocks_frequencies: np.ndarray = None
+    blocks_admittance: dict = None  # cal source and comparator on T, VMID and VREF, held: blocks_admittance[p][q]
+    reference: ReferenceTransfer = None
 
     # ARCHITECTURE EQUATIONS
     def inductance(self, f):
@@ -48,10 +70,16 @@ class Filter:
         return self.c1 + self.conveyors["ccii1"].cz(f) + self.conveyors["ccii2"].cy(f) + self.wiring.get(A, 0.0)
 
     def tank_capacitance(self, f):
-        """C2 with the source's capacitance and every port on T."""
+        """C2 with the source's capacitance, every port on T and the self-tuning blocks."""
         conveyors = self.conveyors
         return (self.c2 + conveyors["ccii1"].cx(f) + conveyors["ccii2"].cz(f) + conveyors["ccii3"].cx(f)
-                + self.wiring.get(T, 0.0))
+                + self.wiring.get(T, 0.0) + self.blocks_tank_admittance(f).imag / (2 * np.pi * f))
+
+    def blocks_tank_admittance(self, f):
+        """What the cal source and the comparator add to T, with VMID and VREF held."""
+        if self.blocks_admittance is None:
+            return 0j
+        return complex(log_interp(f, self.blocks_frequencies, self.blocks_admittance["t"]["t"]))
 
     def integrator_loss(self, f):
         """Req1 = w0^2 C1^2 Rx1 (Rx2 + R_MID) Rz1, the loss of node A seen at T."""
@@ -83,6 +111,7 @@ class Filter:
             "rz2": scale / conveyors["ccii2"].rz(f),
             "req1": scale / self.integrator_loss(f),
             "x_ports": scale * (conveyors["ccii1"].x_admittance(f) + conveyors["ccii3"].x_admittance(f)).real,
+            "blocks": scale * self.blocks_tank_admittance(f).real,
             "phi": -self.excess_phase(f),
         }
 
@@ -108,10 +137,14 @@ class Filter:
         self.branch(g, T, MID, 1 / self.r_source)
         self.branch(g, OUT, MID, 1 / self.r_load + s * self.c_load)
         g[MID, MID] += 1 / self.r_mid
-        pins = (MID, REF)
-        for p, p_node in zip(("m", "r"), pins):
-            for q, q_node in zip(("m", "r"), pins):
-                g[p_node, q_node] += log_interp(f, self.bias_frequencies, self.bias_admittance[p][q])
+        for p in self.bias_admittance:
+            for q in self.bias_admittance[p]:
+                g[PIN_NODE[p], PIN_NODE[q]] += log_interp(f, self.bias_frequencies, self.bias_admittance[p][q])
+        if self.blocks_admittance is not None:
+            for p in self.blocks_admittance:
+                for q in self.blocks_admittance[p]:
+                    admittance = self.blocks_admittance[p][q]
+                    g[PIN_NODE[p], PIN_NODE[q]] += log_interp(f, self.blocks_frequencies, admittance)
         return g
 
     @staticmethod
@@ -182,15 +215,21 @@ class Filter:
         return band_rms(frequencies, [self.output_noise_density(f) for f in frequencies])
 
     # DISTORTION
-    def distortion(self, amplitude, f, orders=(2, 3, 4, 5), points=256):
-        """Output harmonics over the fundamental for a tone of this peak amplitude at the input.
+    def distortion(self, amplitude, f, orders=(2, 3, 4, 5)):
+        """Output harmonics over the fundamental for a tone of this peak amplitude at the input."""
+        fundamental = abs(self.output_row(f) @ self.solve(f, self.input_vector(amplitude)))
+        harmonics = self.harmonic_voltages(amplitude, f, orders)
+        return {order: abs(self.output_row(order * f) @ harmonics[order]) / fundamental for order in orders}
+
+    def harmonic_voltages(self, amplitude, f, orders=(2, 3, 4, 5), points=256):
+        """Node voltages at each harmonic for a tone of this peak amplitude at the input.
 
         The fundamental is solved on the linear network. Each conveyor's X and Z currents beyond
-        their linear part, from its DC transfer, are injected at the harmonic frequencies and solved
-        again (first order in the nonlinear currents).
+        their linear part, from its DC transfer, and the bias block's beyond its two-port, from its
+        runs at VMID's swing, are injected at the harmonic frequencies and solved again (first order
+        in the nonlinear currents).
         """
         voltages = self.solve(f, self.input_vector(amplitude))
-        fundamental = abs(self.output_row(f) @ voltages)
         phase = 2 * np.pi * np.arange(points) / points
         injections = {order: np.zeros(NODES, dtype=complex) for order in orders}
         for name, (y, x, z) in CONNECTIONS.items():
@@ -207,17 +246,62 @@ class Filter:
                 for order in orders:
                     # The port current leaves its node.
                     injections[order][node] -= spectrum[order]
-        return {order: abs(self.output_row(order * f) @ self.solve(order * f, injections[order])) / fundamental
-                for order in orders}
+        if self.reference is not None:
+            self.check_reference_frequency(f)
+            vmid = voltages[MID]
+            for order in orders:
+                turn = (vmid / abs(vmid)) ** order
+                for node, excess in zip((REF, MID), self.reference_excess(order)):
+                    injections[order][node] += turn * describe(self.reference.amplitudes, excess, abs(vmid), order)
+        return {order: self.solve(order * f, injections[order]) for order in orders}
 
     def thd(self, amplitude, f):
         return float(np.sqrt(sum(value ** 2 for value in self.distortion(amplitude, f).values())))
 
     def reach(self, f):
-        """Largest input peak amplitude whose conveyor swings stay inside their DC sweeps."""
+        """Largest input peak amplitude whose swings stay inside the conveyors' DC sweeps and the VREF runs."""
         voltages = self.solve(f, self.input_vector())
-        return min(conveyor.fit_window / abs(voltages[CONNECTIONS[name][0]] - voltages[CONNECTIONS[name][1]])
-                   for name, conveyor in self.conveyors.items())
+        reach = min(conveyor.fit_window / abs(voltages[CONNECTIONS[name][0]] - voltages[CONNECTIONS[name][1]])
+                    for name, conveyor in self.conveyors.items())
+        if self.reference is not None:
+            reach = min(reach, self.reference.amplitudes[-1] / abs(voltages[MID]))
+        return reach
+
+    # VREF
+    def reference_excess(self, order):
+        """Excess currents of the bias block at one harmonic, into VREF and into VMID, one a run.
+
+        In the runs VMID is held at the harmonic, so VREF's harmonic is the excess current over the
+        bias block's own admittance and the load: J_ref = (Y_rr + s C_load) V_ref. The excess current
+        into VMID is what the pin gives up beyond its two-port: J_mid = Y_mr V_ref - I_pin.
+        """
+        f = order * self.reference.frequency
+        y_rr = log_interp(f, self.bias_frequencies, self.bias_admittance["r"]["r"])
+        y_mr = log_interp(f, self.bias_frequencies, self.bias_admittance["m"]["r"])
+        vref = np.asarray(self.reference.vref[order])
+        if order not in self.reference.pin_current:
+            raise ModelError("the VREF runs carry no VMID pin current of order %d" % order)
+        into_ref = (y_rr + 2j * np.pi * f * self.reference.load) * vref
+        into_mid = y_mr * vref - np.asarray(self.reference.pin_current[order])
+        return into_ref, into_mid
+
+    def reference_small_signal_gain(self, f):
+        """VREF over VMID from the bias block's two-port with the load of the VREF runs."""
+        y_rr = log_interp(f, self.bias_frequencies, self.bias_admittance["r"]["r"])
+        y_rm = log_interp(f, self.bias_frequencies, self.bias_admittance["r"]["m"])
+        return complex(-y_rm / (y_rr + 2j * np.pi * f * self.reference.load))
+
+    def reference_load(self, f):
+        """Capacitance on VREF beyond the bias block: the Y ports, the wiring and the self-tuning blocks."""
+        load = sum(self.conveyors[name].cy(f) for name, (y, _, _) in CONNECTIONS.items() if y == REF)
+        if self.blocks_admittance is not None:
+            load += log_interp(f, self.blocks_frequencies, self.blocks_admittance["r"]["r"]).imag / (2 * np.pi * f)
+        return float(load + self.wiring.get(REF, 0.0))
+
+    def check_reference_frequency(self, f):
+        if abs(f / self.reference.frequency - 1) > 0.01:
+            raise ModelError("the VREF runs are at %.4g kHz, not at %.4g kHz" % (
+                self.reference.frequency / 1e3, f / 1e3))
 
     def amplitude_at_thd(self, f, limit=0.01, low=0.1e-9):
         """Input peak amplitude at which the THD reaches the limit."""

@@ -51,6 +51,11 @@ def band_rms(frequencies, density):
 
 def harmonics(time, signal, frequency, orders):
     """Peak amplitude of each harmonic order, projected over whole periods of a uniform record."""
+    return {order: abs(value) for order, value in phasors(time, signal, frequency, orders).items()}
+
+
+def phasors(time, signal, frequency, orders):
+    """Complex amplitude X of each harmonic order, with signal = sum of Re(X exp(j order w t))."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     periods = (time[-1] - time[0]) * frequency
@@ -58,13 +63,16 @@ def harmonics(time, signal, frequency, orders):
         raise ModelError("a record of %.2f periods and %d points is too short" % (periods, len(time)))
     if abs(periods - round(periods)) > 0.02:
         raise ModelError("a record of %.3f periods is not whole" % periods)
-    # The last point repeats the first one period later, so it is left out of the mean.
+    # The last point repeats the first one period later, so it is left out of the mean. The mean
+    # itself is taken out first, because a record a millionth off whole periods leaks its DC level
+    # into every order.
     time, signal = time[:-1], signal[:-1]
-    amplitudes = {}
+    signal = signal - np.mean(signal)
+    found = {}
     for order in orders:
         phase = 2 * np.pi * order * frequency * time
-        amplitudes[order] = 2 * abs(np.mean(signal * np.exp(-1j * phase)))
-    return amplitudes
+        found[order] = 2 * np.mean(signal * np.exp(-1j * phase))
+    return found
 
 
 def worst(values, largest):

@@ -18,9 +18,14 @@ ROWS = (  # heading, model figure, transistor figure, format
     ("Noise, 32 to 48 kHz (nA rms)", "model_noise_na", "noise_na", ".3f"),
     ("HD3 at 5 nA peak (dBc)", "model_hd3_dbc", "hd3_dbc", ".1f"),
     ("HD2 at 5 nA peak (dBc)", "model_hd2_dbc", "hd2_dbc", ".1f"),
+    ("VREF's second harmonic at 5 nA peak (nV)", "model_vref_hd2_nv", "vref_hd2_nv", ".0f"),
+    ("VREF's third harmonic at 5 nA peak (nV)", "model_vref_hd3_nv", "vref_hd3_nv", ".1f"),
 )
 SINGLE = (  # heading, figure, format
     ("f0 error (%)", "f0_error_pct", ".2f"),
+    ("Self-tuning blocks on T (fF)", "blocks_t_ff", ".0f"),
+    ("Model HD2 with VREF as a two-port (dBc)", "model_hd2_two_port_vref_dbc", ".1f"),
+    ("Model HD3 with VREF as a two-port (dBc)", "model_hd3_two_port_vref_dbc", ".1f"),
     ("Excess phase phi (rad)", "phi_rad", ".3f"),
     ("1/Q left to VMID and VREF", "inverse_q_rest", ".4f"),
     ("Input at 1% THD (nA peak)", "model_thd_amplitude_na", ".1f"),

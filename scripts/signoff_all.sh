@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs signoff on every configuration in signoff/; its exit status is the verdict (0 for PASS and OPEN).
 set -u
 status=0
 

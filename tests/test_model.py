@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 from model.conveyor import Conveyor, admittance_from_drives  # noqa: E402
 from model.data import (ModelError, element_value, mim_instances, read_subckt, read_table,  # noqa: E402
                         spice_number, wiring_capacitance)
-from model.filter import A, BOLTZMANN, Filter  # noqa: E402
-from model.measure import band_rms, centre_and_q, harmonics, worst  # noqa: E402
+from model.filter import A, BOLTZMANN, MID, REF, T, Filter  # noqa: E402
+from model.measure import band_rms, centre_and_q, harmonics, phasors, worst  # noqa: E402
+from model.reference import ReferenceTransfer, describe  # noqa: E402
 
 # The bench's own frequency grid, as the centre bench sweeps.
 GRID = np.logspace(np.log10(10e3), np.log10(160e3), 483)
@@ -72,6 +73,22 @@ def test_harmonics_of_a_known_tone():
     assert found[1] == pytest.approx(5e-9, rel=1e-6)
     assert found[2] == pytest.approx(6e-12, rel=1e-4)
     assert found[3] == pytest.approx(1e-13, rel=1e-3)
+
+
+def test_phasors_keep_the_phase():
+    frequency = 40.3e3
+    time = np.linspace(0, 4 / frequency, 1601)
+    signal = 0.9 + 1e-3 * np.sin(2 * np.pi * frequency * time) + 2e-6 * np.cos(4 * np.pi * frequency * time + 0.3)
+    found = phasors(time, signal, frequency, (1, 2))
+    assert found[1] == pytest.approx(-1e-3j, rel=1e-6)
+    assert found[2] == pytest.approx(2e-6 * np.exp(0.3j), rel=1e-4)
+
+
+def test_phasors_ignore_the_level_of_a_record_slightly_off_whole_periods():
+    frequency = 40e3
+    time = np.linspace(0, 4.00002 / frequency, 1601)
+    found = phasors(time, 0.9 + 1e-4 * np.sin(2 * np.pi * frequency * time), frequency, (2, 3))
+    assert abs(found[2]) < 1e-10 and abs(found[3]) < 1e-10
 
 
 def test_harmonics_need_whole_periods():
@@ -157,7 +174,7 @@ def test_missing_subcircuit_fails():
 
 def bench_module(monkeypatch, run):
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -167,6 +184,61 @@ def test_bench_fails_on_a_missing_run_file(tmp_path, monkeypatch):
     bench = bench_module(monkeypatch, tmp_path)
     with pytest.raises(ModelError, match="missing .*conveyors_y.data"):
         bench.read_conveyors()
+
+
+def test_bench_fails_on_missing_block_runs(tmp_path, monkeypatch):
+    bench = bench_module(monkeypatch, tmp_path)
+    with pytest.raises(ModelError, match="missing .*blocks_t.data"):
+        bench.read_blocks()
+
+
+def write_reference_runs(path, bench, frequency, scale=1.0, drop=None):
+    """A reference.data whose VREF follows VMID by 0.15 with 1% of second harmonic."""
+    time = np.linspace(0, 4 / frequency, 1601)
+    columns = {"time": time}
+    for index, amplitude in enumerate(bench.REFERENCE_AMPLITUDES):
+        wave = np.sin(2 * np.pi * frequency * time)
+        columns["vmid_%d" % index] = 0.9 + scale * amplitude * wave
+        columns["vref_%d" % index] = 0.9 + 0.15 * amplitude * wave - 0.0015 * amplitude * np.cos(
+            4 * np.pi * frequency * time)
+        columns["pin_%d" % index] = -3e-9 + 1e-12 * wave
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join("%.12e" % value for value in row) for row in rows))
+
+
+def test_bench_reads_the_reference_runs_turned_to_vmid(tmp_path, monkeypatch):
+    bench = bench_module(monkeypatch, tmp_path)
+    write_reference_runs(tmp_path / "reference.data", bench, 40e3)
+    reference = bench.read_reference(40e3, 0.3e-12)
+    # VMID is a sine, -j in phasors; turned to zero phase, VREF's fundamental is +0.15 and the
+    # cosine second harmonic, -0.0015 a, turns by (-j)^-2 = -1 to +0.0015 a.
+    assert reference.gain() == pytest.approx(np.full(len(bench.REFERENCE_AMPLITUDES), 0.15), rel=1e-6)
+    assert reference.vref[2] == pytest.approx(0.0015 * reference.amplitudes, rel=1e-4)
+    assert reference.load == 0.3e-12
+
+
+@pytest.mark.parametrize("scale, drop, message", [
+    (1.0, "vref_3", "has no column vref_3"),
+    (2.0, None, "VMID carries"),
+])
+def test_bench_fails_on_bad_reference_runs(tmp_path, monkeypatch, scale, drop, message):
+    bench = bench_module(monkeypatch, tmp_path)
+    write_reference_runs(tmp_path / "reference.data", bench, 40e3, scale=scale, drop=drop)
+    with pytest.raises(ModelError, match=message):
+        bench.read_reference(40e3, 0.0)
+
+
+def test_pins_are_held_from_the_start():
+    bench = importlib.util.module_from_spec(importlib.util.spec_from_file_location(
+        "model_bench", ROOT / "benches" / "model_bench.py"))
+    bench.__spec__.loader.exec_module(bench)
+    lines = bench.held_pins()
+    assert "alter @ven[pwl] = [ 0 $&level 1 $&level ]" in lines
+    assert len(lines) == 2 * len(bench.pin_nets())
+    assert {"EN", "CAL", "RANGE", "Q1", "T0"} <= bench.pin_nets()
 
 
 def test_bench_fails_on_a_garbled_run_file(tmp_path, monkeypatch):
@@ -290,3 +362,111 @@ def test_swing_beyond_the_sweep_fails():
     with pytest.raises(ModelError, match="beyond its DC sweep"):
         model.distortion(2e-6, centre)
     assert model.reach(centre) * abs(model.solve(centre, model.input_vector())[A]) == pytest.approx(0.12, rel=1e-4)
+
+
+# SELF-TUNING BLOCKS ON T
+def test_blocks_on_the_tank_lower_the_centre():
+    plain = ideal_filter(r_mid=1.0)
+    loaded = ideal_filter(r_mid=1.0)
+    zero = np.zeros(len(FREQUENCIES), dtype=complex)
+    loaded.blocks_frequencies = FREQUENCIES
+    loaded.blocks_admittance = {p: {q: zero for q in "tmr"} for p in "tmr"}
+    loaded.blocks_admittance["t"]["t"] = 2j * np.pi * FREQUENCIES * 1e-12
+    centre_plain, _ = plain.centre_and_q(GRID)
+    centre_loaded, _ = loaded.centre_and_q(GRID)
+    assert centre_loaded / centre_plain == pytest.approx(math.sqrt(50e-12 / 51e-12), rel=1e-4)
+    assert loaded.tank_capacitance(40e3) - plain.tank_capacitance(40e3) == pytest.approx(1e-12, rel=1e-6)
+
+
+# VREF TRANSFER
+AMPLITUDES = np.array([0.125e-3, 0.25e-3, 0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3])
+
+
+def test_describe_follows_a_power_law_between_and_below_the_runs():
+    values = (0.3 - 0.4j) * AMPLITUDES ** 2
+    for amplitude in (0.06e-3, 0.3e-3, 1.5e-3, 7e-3):
+        assert describe(AMPLITUDES, values, amplitude, 2) == pytest.approx((0.3 - 0.4j) * amplitude ** 2, rel=1e-9)
+    linear = 1e-3 * AMPLITUDES * np.exp(1j * np.linspace(0, 0.6, len(AMPLITUDES)))
+    # The phase runs straight in log amplitude between two runs.
+    middle = describe(AMPLITUDES, linear, np.sqrt(1e-3 * 2e-3), 3)
+    assert abs(middle) == pytest.approx(1e-3 * np.sqrt(1e-3 * 2e-3), rel=1e-9)
+    assert np.angle(middle) == pytest.approx(0.35, abs=1e-9)
+
+
+def test_describe_refuses_a_swing_beyond_the_runs_and_a_lone_zero():
+    with pytest.raises(ModelError, match="beyond"):
+        describe(AMPLITUDES, AMPLITUDES ** 2, 9e-3, 2)
+    with pytest.raises(ModelError, match="exactly zero"):
+        describe(AMPLITUDES, np.where(AMPLITUDES > 1e-3, AMPLITUDES, 0), 1e-3, 2)
+    assert describe(AMPLITUDES, np.zeros(len(AMPLITUDES)), 1e-3, 2) == 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda runs: runs.update(amplitudes=AMPLITUDES[::-1]), "rising"),
+    (lambda runs: runs["vref"].update({2: runs["vref"][2][:-1]}), "order 2"),
+    (lambda runs: runs["pin_current"][3].__setitem__(0, np.nan), "order 3"),
+    (lambda runs: runs["vref"].pop(1), "no fundamental"),
+])
+def test_garbled_reference_runs_fail(change, message):
+    runs = reference_runs()
+    change(runs)
+    with pytest.raises(ModelError, match=message):
+        ReferenceTransfer(**runs)
+
+
+def reference_runs(second=(2e-4 - 1e-4j), pin=0.0):
+    """Runs at 40 kHz whose VREF second harmonic is second * a^2 and whose VMID pin carries pin * a^2."""
+    zero = np.zeros(len(AMPLITUDES), dtype=complex)
+    return dict(
+        frequency=40e3, amplitudes=AMPLITUDES,
+        vref={1: 0.15 * AMPLITUDES + 0j, 2: second / 1e-3 * AMPLITUDES ** 2, 3: zero.copy()},
+        pin_current={1: zero.copy(), 2: pin * AMPLITUDES ** 2 + 0j, 3: zero.copy()},
+    )
+
+
+def filter_with_reference(**runs):
+    """The ideal filter on linear conveyors, with a bias block that alone sets VREF's admittance (1 uS)."""
+    model = ideal_filter()
+    for conveyor in model.conveyors.values():
+        with_transfer(conveyor, cubic=0.0)
+    zero = np.zeros(len(FREQUENCIES), dtype=complex)
+    model.bias_admittance = {"m": {"m": zero, "r": zero}, "r": {"m": zero, "r": np.full(len(FREQUENCIES), 1e-6 + 0j)}}
+    centre, _ = model.centre_and_q(GRID)
+    model.reference = ReferenceTransfer(**dict(reference_runs(**runs), frequency=centre))
+    return model, centre
+
+
+def test_vref_harmonic_in_the_filter_is_the_runs_turned_to_vmid():
+    model, centre = filter_with_reference()
+    vmid = model.solve(centre, model.input_vector(5e-9))[MID]
+    # VREF sees only the bias block here, as in the runs, so the run's harmonic returns, at VMID's phase.
+    expected = (2e-4 - 1e-4j) / 1e-3 * vmid ** 2
+    found = model.harmonic_voltages(5e-9, centre, (2, 3))
+    assert found[2][REF] == pytest.approx(expected, rel=1e-6)
+    assert abs(found[3][REF]) == 0
+
+
+def test_vmid_pin_excess_enters_vmid():
+    model, centre = filter_with_reference(second=0j, pin=1e-3)
+    vmid = model.solve(centre, model.input_vector(5e-9))[MID]
+    found = model.harmonic_voltages(5e-9, centre, (2,))[2]
+    injection = np.zeros(5, dtype=complex)
+    injection[MID] = -1e-3 * vmid ** 2
+    assert found == pytest.approx(model.solve(2 * centre, injection), rel=1e-9)
+    assert abs(found[T]) > 0
+
+
+def test_reference_limits_the_reach_and_its_frequency():
+    model, centre = filter_with_reference()
+    vmid = abs(model.solve(centre, model.input_vector())[MID])
+    assert model.reach(centre) == pytest.approx(min(8e-3 / vmid, ideal_reach(model, centre)), rel=1e-9)
+    with pytest.raises(ModelError, match="VREF runs are at"):
+        model.distortion(5e-9, centre * 1.05)
+
+
+def ideal_reach(model, centre):
+    reference, model.reference = model.reference, None
+    try:
+        return model.reach(centre)
+    finally:
+        model.reference = reference

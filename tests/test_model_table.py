@@ -12,6 +12,8 @@ FIGURES = {
     "model_f0_khz": 40.64, "f0_khz": 40.31, "model_q": 4.63, "q": 4.74, "model_noise_na": 0.273,
     "noise_na": 0.276, "model_hd3_dbc": -88.4, "hd3_dbc": -91.6, "model_hd2_dbc": -60.1, "hd2_dbc": -58.3,
     "f0_error_pct": 0.81, "phi_rad": 0.1, "inverse_q_rest": -0.008, "model_thd_amplitude_na": 49.9, "dr_db": 41.1,
+    "model_vref_hd2_nv": 274.5, "vref_hd2_nv": 309.8, "model_vref_hd3_nv": 5.39, "vref_hd3_nv": 7.98,
+    "blocks_t_ff": 1031.0, "model_hd2_two_port_vref_dbc": -59.7, "model_hd3_two_port_vref_dbc": -86.9,
 }
 
 
@@ -49,3 +51,5 @@ def test_table_names_the_worst_corner_in_both_orders(order):
     assert "The largest f0 error is 0.89% (Fast)." in text
     assert "| Q | 4.63 / 4.74 (-2.3%)" in text
     assert "-88.4 / -91.6 (+3.2 dB)" in text
+    assert "| VREF's second harmonic at 5 nA peak (nV) | 274 / 310 (-11.4%)" in text
+    assert "| Self-tuning blocks on T (fF) | 1031 |" in text

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import subprocess
 import sys
@@ -8,11 +9,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import netlist  # noqa: E402
 from model.conveyor import Conveyor, admittance_from_drives  # noqa: E402
-from model.data import (ModelError, element_value, mim_instances, read_subckt, read_table,  # noqa: E402
-                        wiring_capacitance)
+from model.data import (ModelError, element_value, joined_lines, mim_instances, read_subckt,  # noqa: E402
+                        read_table, subckt_ports, wiring_capacitance)
 from model.filter import MID, REF, A, T, Filter  # noqa: E402
-from model.measure import band_rms, centre_and_q, harmonics  # noqa: E402
+from model.measure import band_rms, centre_and_q, harmonics, phasors  # noqa: E402
+from model.reference import ReferenceTransfer  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -20,15 +23,16 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 
 FIXTURE = ROOT / "benches" / "fixture.inc"
 SUPPLIES = ROOT / "benches" / "supplies.inc"
+PINS = ROOT / "benches" / "pins.inc"
+FRONTEND = ROOT / "benches" / "frontend.inc"
 BANDPASS = ROOT / "cells" / "bandpass.spice"
 
 # Each conveyor's cell and its nodes in the filter (Y, X, Z), as named in the whole-filter deck.
-CONVEYORS = {
-    "ccii1": ("ccii1", "vref", "in", "a"),
-    "ccii2": ("ccii", "a", "vmid", "in"),
-    "ccii3": ("ccii", "vref", "in", "out"),
-}
-BIAS_PINS = {"ccii1": "IB1", "ccii2": "IB2", "ccii3": "IB3"}
+OPERATING_NAME = {"IN": "in", "XGYRATOR.A": "a", "VMID": "vmid", "VREF": "vref", "OUT": "out"}
+MUTED = netlist.unmuted()
+CONVEYORS = {name: (cell, *(OPERATING_NAME[MUTED.get(pins[port], pins[port])] for port in "YXZ"))
+             for name, (cell, pins) in netlist.conveyors().items()}
+BIAS_PINS = {name: pins["IB"] for name, (_, pins) in netlist.conveyors().items()}
 OPERATING_NODES = {"in": "v(in)", "a": "v(xdut.xgyrator.a)", "vmid": "v(vmid)", "vref": "v(xdut.vref)",
                    "out": "v(out)"}
 
@@ -42,6 +46,11 @@ FILTER_GRID = "dec 400 10k 160k"                  # as the centre bench
 BAND = (32e3, 48e3)
 TONE_AMPLITUDE = 5e-9
 THD_AMPLITUDES = (2e-9, 5e-9, 10e-9, 20e-9, 30e-9, 50e-9)
+SELF_TUNING = ("calsource", "comparator")
+# VMID peak amplitudes of the VREF runs, V: 0.25 mV is VMID's swing at a 5 nA input.
+REFERENCE_AMPLITUDES = (0.125e-3, 0.25e-3, 0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3)
+REFERENCE_PERIODS = (12, 4)                       # to settle, then analysed
+REFERENCE_ORDERS = (1, 2, 3, 4, 5)
 
 
 def sweep_points():
@@ -64,6 +73,32 @@ def simulate(name, lines):
         raise ModelError("ngspice failed on %s: %s" % (deck, errors[0].strip() if errors else "exit %d" % result.returncode))
     if "Transient op finished" in text:
         raise ModelError("%s: the operating point failed and fell back to a transient one" % deck)
+
+
+def held_pins():
+    """Control lines that start every logic pin of pins.inc at its level rather than at 0 V.
+
+    A transient starts from the sources' values at time zero, and from there the filter's power-up
+    outlasts the tone's settling periods.
+    """
+    sources = [line.split()[0].lower() for line in joined_lines(PINS.read_text())
+               if line[:1].upper() == "V" and "pwl" in line.lower()]
+    if not sources:
+        raise ModelError("no pin sources in %s" % PINS)
+    lines = []
+    for source in sources:
+        lines += ["let level = @%s[dc]" % source, "alter @%s[pwl] = [ 0 $&level 1 $&level ]" % source]
+    return lines
+
+
+def pin_nets():
+    """Nets that pins.inc drives, each through its resistor."""
+    nets = set()
+    for line in joined_lines(PINS.read_text()):
+        words = line.split()
+        if len(words) >= 4 and words[0][:1].upper() == "R" and words[1].upper().endswith("DRV"):
+            nets.add(words[2].upper())
+    return nets
 
 
 # WHOLE FILTER
@@ -110,13 +145,15 @@ def tone_deck(frequency):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save i(vout)",
+        "save i(vout) v(xdut.vref)",
+    ] + held_pins() + [
         "* As the tone bench: 1/400 of a period, 40 periods to settle, the last 10 analysed.",
         "option reltol=1e-5",
         "tran %.6g %.6g %.6g %.6g" % (period / 400, 50 * period, 40 * period, period / 400),
-        "linearize i(vout)",
+        "linearize i(vout) v(xdut.vref)",
         "let iout = i(vout)",
-        "wrdata filter_tone.data iout",
+        "let vref = v(xdut.vref)",
+        "wrdata filter_tone.data iout vref",
         ".endc",
         ".end",
     ]
@@ -131,13 +168,8 @@ def sources_lines(vmid, vref):
         "VREFV VREF 0 dc %.9g ac 0" % vref,
         "IIREF VDD IREF 100n",
         "IITUNE VDD ITUNE 100n",
-        "VRANGE RANGEDRV 0 {vdd}",
-        "RRANGE RANGEDRV RANGE 1k",
-        "VQ1 Q1DRV 0 {vdd}",
-        "RQ1 Q1DRV Q1 1k",
-        "VQ0 Q0DRV 0 0",
-        "RQ0 Q0DRV Q0 1k",
-        "XBIAS VDD 0 VMID IREF ITUNE RANGE Q1 Q0 IB1 IB2 IB3 VREF bias",
+        ".include %s" % PINS,
+        ".include %s" % FRONTEND,
     ]
 
 
@@ -212,6 +244,82 @@ def conveyor_deck(operating):
     return deck
 
 
+# SELF-TUNING BLOCKS ALONE
+def blocks_deck(operating):
+    """The cal source and the comparator as bandpass wires them, on a T, VMID and VREF of their own."""
+    bandpass = read_subckt(BANDPASS, "bandpass")
+    deck = [
+        "* Cal source and comparator alone, T, VMID and VREF held at their filter voltages",
+        ".include %s" % HEADER,
+        ".include %s" % NETLIST,
+        "",
+    ] + sources_lines(operating["vmid"], operating["vref"]) + [
+        "VBT BT 0 dc %.9g ac 0" % operating["in"],
+        "VBM BM 0 dc %.9g ac 0" % operating["vmid"],
+        "VBR BR 0 dc %.9g ac 0" % operating["vref"],
+        "CDECISION DECISION 0 %g" % element_value(FIXTURE, "CDECISION"),
+    ]
+    held = {"IN": "BT", "VMID": "BM", "VREF": "BR", "VSS": "0"}
+    for cell in SELF_TUNING:
+        name, nets, _ = netlist.instance_of(bandpass, cell)
+        deck.append(" ".join([name] + [held.get(net, net) for net in nets] + [cell]))
+    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for pin in "tmr":
+        deck += ["alter vb%s acmag=1" % pin, "ac %s" % AC_GRID]
+        vectors = []
+        for measured in "tmr":
+            deck += ["let %sr = real(-i(vb%s))" % (measured, measured),
+                     "let %si = imag(-i(vb%s))" % (measured, measured)]
+            vectors += [measured + "r", measured + "i"]
+        deck += ["wrdata blocks_%s.data %s" % (pin, " ".join(vectors)), "alter vb%s acmag=0" % pin]
+    deck += [".endc", ".end"]
+    return deck
+
+
+# BIAS BLOCK ALONE, VMID CARRYING A TONE
+def reference_deck(operating, frequency, load):
+    """One bias block a VMID amplitude, VREF loaded as in the filter.
+
+    The trim is left out and ITUNE fed straight, since nothing on the VREF path takes ITUNE.
+    """
+    ports = subckt_ports(read_subckt(NETLIST, "bias"))
+    shared = pin_nets() | {"VDD"}
+    period = 1 / frequency
+    settle, analysed = REFERENCE_PERIODS
+    deck = [
+        "* Bias block alone, VMID driven by a tone at the filter's centre frequency",
+        ".include %s" % HEADER,
+        ".include %s" % NETLIST,
+        "",
+        "VDD VDD 0 {vdd}",
+        ".include %s" % PINS,
+    ]
+    vectors = []
+    for index, amplitude in enumerate(REFERENCE_AMPLITUDES):
+        nets = {port: "0" if port == "VSS" else port if port in shared else "%s_%d" % (port, index) for port in ports}
+        deck += [
+            "",
+            "VTONE_%d %s 0 dc %.9g sin(%.9g %g %.10g)" % (index, nets["VMID"], operating["vmid"], operating["vmid"],
+                                                         amplitude, frequency),
+            "IIREF_%d VDD %s 100n" % (index, nets["IREF"]),
+            "IITUNE_%d VDD %s 100n" % (index, nets["ITUNE"]),
+            "CLOAD_%d %s 0 %.6g" % (index, nets["VREF"], load),
+            "XBIAS_%d %s bias" % (index, " ".join(nets[port] for port in ports)),
+        ]
+        vectors += [("vmid_%d" % index, "v(%s)" % nets["VMID"]), ("vref_%d" % index, "v(%s)" % nets["VREF"]),
+                    ("pin_%d" % index, "-i(vtone_%d)" % index)]
+    deck += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    deck.append("save " + " ".join(vector.lstrip("-") for _, vector in vectors))
+    deck += held_pins() + [
+        "option reltol=1e-5",
+        "tran %.10g %.10g %.10g %.10g" % (period / 400, (settle + analysed) * period, settle * period, period / 400),
+        "linearize",
+    ]
+    deck += ["let %s = %s" % item for item in vectors]
+    deck += ["wrdata reference.data %s" % " ".join(name for name, _ in vectors), ".endc", ".end"]
+    return deck
+
+
 # CAPACITORS ALONE
 def capacitor_deck(operating, c1_plates, c2_plates):
     deck = ["* C1 and C2 alone at the corner", ".include %s" % HEADER, "",
@@ -280,6 +388,42 @@ def read_bias():
     return frequencies, admittance, table["frequency"], density
 
 
+def read_blocks():
+    """The self-tuning blocks' admittance among T, VMID and VREF: admittance[p][q], current into pin p per volt on q."""
+    admittance = {p: {} for p in "tmr"}
+    frequencies = None
+    for q in "tmr":
+        table = read_table(RUN / ("blocks_%s.data" % q), ["frequency"] + [p + part for p in "tmr" for part in "ri"],
+                           least_rows=200)
+        if frequencies is not None and not np.array_equal(frequencies, table["frequency"]):
+            raise ModelError("the AC runs of the self-tuning blocks have different frequencies")
+        frequencies = table["frequency"]
+        for p in "tmr":
+            admittance[p][q] = complex_column(table, p)
+    return frequencies, admittance
+
+
+def read_reference(frequency, load):
+    """VREF's and the VMID pin's harmonics from the bias block's runs, turned to VMID's phase."""
+    names = ["%s_%d" % (kind, index) for index in range(len(REFERENCE_AMPLITUDES)) for kind in ("vmid", "vref", "pin")]
+    table = read_table(RUN / "reference.data", ["time"] + names, least_rows=400 * REFERENCE_PERIODS[1])
+    vref = {order: [] for order in REFERENCE_ORDERS}
+    pin = {order: [] for order in REFERENCE_ORDERS}
+    for index, amplitude in enumerate(REFERENCE_AMPLITUDES):
+        found = {kind: phasors(table["time"], table["%s_%d" % (kind, index)], frequency, REFERENCE_ORDERS)
+                 for kind in ("vmid", "vref", "pin")}
+        tone = found["vmid"][1]
+        if abs(abs(tone) / amplitude - 1) > 0.01:
+            raise ModelError("VMID carries %.4g mV in the VREF run of %.4g mV" % (1e3 * abs(tone), 1e3 * amplitude))
+        turn = tone / abs(tone)
+        for order in REFERENCE_ORDERS:
+            vref[order].append(found["vref"][order] / turn ** order)
+            pin[order].append(found["pin"][order] / turn ** order)
+    return ReferenceTransfer(frequency=frequency, amplitudes=np.array(REFERENCE_AMPLITUDES),
+                             vref={order: np.array(values) for order, values in vref.items()},
+                             pin_current={order: np.array(values) for order, values in pin.items()}, load=load)
+
+
 def route_capacitance(gyrator, leaves):
     """Wiring of the gyrator's nets beyond what the leaf cells carry on the ports that meet there."""
     ccii1, ccii = leaves
@@ -307,8 +451,9 @@ def transistors(run_tone=True):
     noise = band_rms(noise_table["frequency"], (noise_table["density"] / load) ** 2)
     if run_tone:
         simulate("filter_tone", tone_deck(f0))
-    tone = read_table(RUN / "filter_tone.data", ["time", "iout"], least_rows=4000)
+    tone = read_table(RUN / "filter_tone.data", ["time", "iout", "vref"], least_rows=4000)
     tone_harmonics = harmonics(tone["time"], tone["iout"], f0, (1, 2, 3))
+    vref_harmonics = harmonics(tone["time"], tone["vref"], f0, (2, 3))
     return {
         "frequencies": ac["frequency"],
         "f0": f0,
@@ -316,6 +461,8 @@ def transistors(run_tone=True):
         "noise": noise,
         "hd2_dbc": 20 * np.log10(tone_harmonics[2] / tone_harmonics[1]),
         "hd3_dbc": 20 * np.log10(tone_harmonics[3] / tone_harmonics[1]),
+        "vref_hd2": vref_harmonics[2],
+        "vref_hd3": vref_harmonics[3],
     }
 
 
@@ -326,6 +473,7 @@ def characterise(operating):
     c2_plates = mim_instances(read_subckt(BANDPASS, "bandpass"), "IN")
     simulate("capacitors", capacitor_deck(operating, c1_plates, c2_plates))
     simulate("conveyors", conveyor_deck(operating))
+    simulate("blocks", blocks_deck(operating))
 
 
 def build_model(temperature):
@@ -334,6 +482,7 @@ def build_model(temperature):
     leaves = (read_subckt(NETLIST, "ccii1"), read_subckt(NETLIST, "ccii"))
     capacitors = read_table(RUN / "capacitors.data", ["frequency", "c1", "c2"], least_rows=3)
     bias_frequencies, bias_admittance, bias_noise_frequencies, bias_noise = read_bias()
+    blocks_frequencies, blocks_admittance = read_blocks()
     return Filter(
         conveyors=read_conveyors(),
         c1=float(np.interp(40e3, capacitors["frequency"], capacitors["c1"])),
@@ -348,7 +497,18 @@ def build_model(temperature):
         bias_noise_frequencies=bias_noise_frequencies,
         bias_noise=bias_noise,
         wiring=route_capacitance(gyrator, leaves),
+        blocks_frequencies=blocks_frequencies,
+        blocks_admittance=blocks_admittance,
     )
+
+
+def add_reference(model, operating, frequencies):
+    """The bias block's runs at the model's own centre frequency, VREF loaded as the model loads it."""
+    f0, _ = model.centre_and_q(frequencies)
+    load = model.reference_load(f0)
+    simulate("reference", reference_deck(operating, f0, load))
+    model.reference = read_reference(f0, load)
+    return model
 
 
 # FIGURES
@@ -362,8 +522,10 @@ def main():
 
     simulate("filter", filter_deck())
     measured = transistors()
-    characterise(operating_point())
-    report(build_model(temperature), measured)
+    operating = operating_point()
+    characterise(operating)
+    model = add_reference(build_model(temperature), operating, measured["frequencies"])
+    report(model, measured)
 
 
 def report(model, measured):
@@ -376,6 +538,13 @@ def report(model, measured):
     tone_model = model.distortion(TONE_AMPLITUDE, f0_model)
     hd2_model = 20 * np.log10(tone_model[2])
     hd3_model = 20 * np.log10(tone_model[3])
+    two_port = dataclasses.replace(model, reference=None).distortion(TONE_AMPLITUDE, f0_model)
+    vref_model = {order: abs(voltages[REF]) for order, voltages in model.harmonic_voltages(TONE_AMPLITUDE, f0_model,
+                                                                                             (2, 3)).items()}
+    # The transient and the AC of the bias block agree within a few percent at the fundamental.
+    gain_error = abs(model.reference.gain()[0] / model.reference_small_signal_gain(f0_model) - 1)
+    if gain_error > 0.1:
+        raise ModelError("VREF's fundamental in the VREF runs is %.0f%% off the two-port" % (100 * gain_error))
     peak_amplitude = model.amplitude_at_thd(f0_model)
     peak_gain = abs(model.gain([f0_model])[0])
     dr_db = 20 * np.log10(peak_gain * peak_amplitude / np.sqrt(2) / noise_model)
@@ -407,6 +576,10 @@ def report(model, measured):
         print("%s_cx_ff = %.1f" % (name, 1e15 * conveyor.cx(f)))
         print("%s_cubic_per_v2 = %.2f" % (name, conveyor.cubic_ratio("x")))
         print("%s_reverse_error = %.3g" % (name, conveyor.reverse_error(f)))
+    print("blocks_t_ff = %.1f" % (model.blocks_tank_admittance(f).imag / (2 * np.pi * f) * 1e15))
+    print("vref_load_ff = %.1f" % (model.reference.load * 1e15))
+    print("vref_gain = %.4f" % abs(model.reference.gain()[0]))
+    print("vref_gain_error = %.4f" % gain_error)
     print("c1_pf = %.4f" % (model.c1 * 1e12))
     print("c2_pf = %.4f" % (model.c2 * 1e12))
     print("node_a_pf = %.4f" % (model.node_a_capacitance(f) * 1e12))
@@ -434,6 +607,12 @@ def report(model, measured):
     print("hd3_dbc = %.2f" % hd3_transistors)
     print("model_hd2_dbc = %.2f" % hd2_model)
     print("hd2_dbc = %.2f" % hd2_transistors)
+    print("model_vref_hd2_nv = %.2f" % (vref_model[2] * 1e9))
+    print("vref_hd2_nv = %.2f" % (measured["vref_hd2"] * 1e9))
+    print("model_vref_hd3_nv = %.3f" % (vref_model[3] * 1e9))
+    print("vref_hd3_nv = %.3f" % (measured["vref_hd3"] * 1e9))
+    print("model_hd3_two_port_vref_dbc = %.2f" % (20 * np.log10(two_port[3])))
+    print("model_hd2_two_port_vref_dbc = %.2f" % (20 * np.log10(two_port[2])))
     print("model_thd_amplitude_na = %.2f" % (peak_amplitude * 1e9))
     print("dr_db = %.2f" % dr_db)
 

@@ -22,6 +22,12 @@ Each design failure met on the way, with its cause and the fix. Figures name the
   With attempt three every other row that was run still holds on the schematic: at typical, slow and fast follow_error (17.0, 17.6, 15.8 mV), Q (5.30, 5.31, 5.33), step_decay_codes (at most 0.033), loop_margin (92.8 deg), startup (415 and 450 us at typical and slow), the tuning, passband_gain, output_noise, hd3 and rz1_ratio rows; at typical supply_current (4.37 uA) and f0_mismatch (0.0159 over 30 samples). The remaining 0.7% was not broken down. The uncascoded X stage still moves Rx by about 3.5% over the supply range, which enters f0 through R_MID and the tank's loss.
 - **Supply current rose from 3.99 to 4.37 uA with the cascoded IB diode** (supply bench, typical). The three gate legs take about 60 nA. The fold sources now carry 1.13 I_T, not 1.02 I_T, because XMBP's drain moved from 0.94 V to 0.2 V below VDD and the l=4 fold sources conduct more than W/L says against the l=8 diode. DA, DB, PB and the X and Z stages follow that current. At fast the same bench gives 4.46 uA against 4.17 uA before, and lo_gain at slow fell from -4.9 to -5.6 dB (limit -6 dB), which was not broken down. The fold sources were then trimmed from four 20 um to four 17.5 um fingers, which brings them to 0.99 I_T in ccii and 1.00 I_T in ccii1 (operating point of a lone conveyor at typical, Y and X at 0.9 V), and the supply current to 3.90 uA before CCII3 was re-centred (supply bench, typical, extracted).
 - **A 20 um long cascode-bias pfet hit a bad model bin.** At ss the kit's bin for W = 0.42, L = 20 has a negative Pclm, and plain ngspice stops with a fatal parameter check. signoff's start-up file sets `ng_nomodcheck`, so its runs went on silently. It is now two 10 um devices in series, and a plain ngspice run of the whole filter at tt, ss and ff reports no fatal check. With a single 10 um device the fold sources sat 0.10 V below VDD and the slow corner needed 120 nA of ITUNE for 40 kHz; the stack restores 0.13 V and 110 nA.
+- **Supply above 4.5 uA once tuned, worst Q code** (design review R19; supply_tuned bench, stretch row, with the trim, cal source, comparator and mute in the filter). Before the changes below the supply bench gave 4.19 uA at typical and the supply_tuned bench 4.55 uA at typical with code 00. Most of the current is in the conveyors (3.13 uA in the gyrator and 0.72 uA in CCII3 at typical, from an operating point with one VDD source a block), and each conveyor's IB diode and its copy into the tail reference carried a whole unit (I_T/4) each. Three attempts, each run with `signoff sim signoff/bandpass.toml supply centre --corner typical` on the extracted conveyors:
+  1. XMBL and XMBN at a quarter unit as one 10/16 pfet and one 10/16 nfet, the tail unchanged. The supply fell to 3.99 uA, but f0 at nominal ITUNE rose from 39.62 to 40.34 kHz, because the tail now copies a device of another shape (ratio 16 between unlike fingers, which also drifts with temperature). Not kept.
+  2. XMBL as one finger of XMBP (half a unit into XMBN, unchanged) and the tail as eight fingers instead of four, so every ratio stays between identical fingers. 4.07 uA and 39.73 kHz. supply_tuned gave 4.41, 4.53 and 4.43 uA at typical, slow and fast. Kept.
+  3. The IB diode XMBP as one finger (half a unit), with the bias block's tuning reference doubled to eight fingers (and the low-range copies to 24), so every bias leg and its cascode carry half their current at the same gate voltage. 3.95 uA and 39.75 kHz. Kept.
+
+  The trim adds 0.145 uA of its own (trim bench). A programmable reference diode in place of its current DAC would cost no supply current; it was not tried.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
 
@@ -36,6 +42,9 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **VREF corner at 3.4 kHz** with 28 um plates. Now three 26 um plates, 3.97 kHz at typical.
 - **pfet replica for the VREF resistor rejected**: at 3 nA its |VGS| of 0.73 to 0.87 V would put its gate near VSS. The nfet replica at W/L 20 sits at 1.42 V at the slow corner and leaves 0.2 V across its pfet source.
 
+- **HD3 13 dB worse at 70 C** (design review R17). The tone bench gave -77.7 dBc at typical and 70 C against -91.2 dBc at 27 C (`signoff sim signoff/bandpass.toml tone --corner typical --at temp=70`, commit 6bc04c9). A tone run that also recorded VMID, VREF and the resistor's gate (RGATE) at the same tuned ITUNE showed VREF's third harmonic at 250 nV against 34 nV at 27 C, and RGATE's at 5.2 uV: the replica drives RGATE through 12 MOhm, so the gate follows VMID's 0.2 mV swing with a lag and the exponential turns that into harmonics. A 1 pF MIM from RGATE to VMID gave -76.2 dBc, one to VSS -75.7 dBc, and one to VREF -91.5 dBc with VREF's third harmonic back at 37 nV. XCG (1 pF, RGATE to VREF) is kept. With every block in place the tone bench gives -90.5 dBc at typical and 70 C, -88.0 dBc at typical and -89.5 dBc at fast (schematic bias, extracted conveyors).
+- **Enable.** EN opens the IREF pin with a series nfet and clamps the ITUNE line, the cascode gates and the replica's pfet gate to their off rails. The trim opens the ITUNE pin. With EN low the off bench gave 24 nA at fast, of which 21 nA came from the mute's minimum-length logic. Those devices are now l = 0.5, which gives 2.8 nA.
+
 ## Layout
 
 - **f0 at nominal ITUNE fell to 37.6 kHz on the extracted gyrator** (centre bench at typical, C1 as two 27.2 um plates), against 38.9 kHz on the schematic and the 38 kHz floor of the row. Node A carries 0.20 pF of extracted wiring capacitance, 0.15 pF of it to VSS, which the schematic had no longer counted once its wire loads were deleted. The plates are now 25.4 um (2.6 pF drawn), which gives 40.08 kHz in the same bench.
@@ -44,6 +53,33 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **An extracted conveyor has one device per finger.** `signoff extract signoff/gyrator.toml` gives 73 devices in ccii, 67 in ccii1 and 142 in the flat gyrator, none with m, with the schematic's net names in lower case (xccii1_fa in the gyrator). The four pair dummies come out as shorted devices on their rail, and Magic gives one of them 98 um2 of source area in ccii1, which carries no current. Each finger is its own instance of the kit's device, so each takes its own threshold draw with the sigma of its own area, and the device's offset averages over its fingers. The schematic is written finger by finger at the same finger widths, so the two sample mismatch alike. An instance with m would share one draw among its copies. The loop bench found the fingers gated on X by net and ran at the three corners on the extracted conveyors.
 
 - **Merging the cascodes into the drawn conveyors moved f0 and Q again.** With the supply-shift cascodes and gate legs drawn (DRC and LVS clean on the first build), the extracted filter gave 36.9 kHz at nominal ITUNE and 4.46 uA (centre and supply benches, typical), and then Q = 5.78 at the default code once f0 was re-centred. The fold-source trim above returned the current, C1 went to two 23.2 um plates (2.15 pF drawn, 40.31 kHz), and the always-on IB3 leg to 9.5 units (13.5 units with the default code, IB3 = 42.2 nA at typical), which gives Q = 4.74, 4.70 and 4.79 at typical, slow and fast (`signoff run signoff/bandpass.toml`, commit 09bb5fe).
+
+- **Pair dummies on islands of their own, both ends Y-side fingers** (design review R20). On the drawing before the change the extracted N pair had 10 um2 of summed drain and source area on the Y side against 8 on the X side, the P pair 20 against 16, and ccii's sink mirror 8 against 6.4 on X and Z. The pairs are now drawn AABB (ABBA put A at both ends) with a shorted dummy at each end of the pair's own diffusion, and the summing mirrors get the same dummies, with X and Z at opposite ends of their island. Shorted dummies whose diffusion is a signal net are not dropped by LVS, so they are written in the schematics too (XMY*). tests/test_pair_diffusion.py checks the sums on the extraction.
+- **Finger turns changed from run to run.** The drawing script picked among equally good turns by iterating over a Python set, whose order follows string hashing, so a device such as XMKD could come out either way round. The script now keeps the turns in order, and two builds give the same drawing.
+- **One gate bar for both dummies of an island** spanned the island and found no room beside the pair's bars. Each dummy at an island's end now gets a bar of its own.
+
+## Self-tuning blocks
+
+Trim (trim bench, schematic):
+- **A 20 um long device has no model** in the combined continuous models ("could not find a valid modelname" above l = 20.2 um), and an nfet of w = 0.42 at l = 20 fails the parameter check at ss. Every device stays at l = 20 or below and w = 0.5 or more there.
+- **Ratios between unlike fingers drift with temperature**: w = 16, l = 4 against w = 2, l = 20 went from 1.30 at 0 C to 1.12 at 70 C, and at l = 10 a w = 8 finger carries 23% more a square than a w = 2 one. Every ratio in the trim is between identical fingers, and the DAC gets its own reference through a 4:3 pfet mirror.
+- **Two fingers in series carry 1.09 to 1.12 times half a finger.** The stack is used only for bit 0, where the extra tenth of a step keeps the first step under 1%.
+- **An l = 20 nfet gains 5.8% from 0.43 to 1.0 V of drain voltage.** Every copy is cascoded from the top of its stacked diode.
+- **Bits switched at their gates took milliseconds** to recover on about 10 pF fed by 3 nA, and their off switches leaked by code at 70 C. Each bit steers its current to the output or to a dump instead, which costs about 10 nA.
+- **The trim took 1.4 to 1.6 ms to settle after EN rose** (its DAC reference carries about 77 fingers and is charged by 3.3 nA), and the filter's start-up went from 394 to 1364 us at typical, over the 1 ms row. Three boosts now charge REFGATE, COPYGATE and OUTGATE while each lies well short of its operating point and fade as it gets there. The trim then settles within 0.5% in 221, 297 and 479 us at typical, slow and fast, and the filter's start-up takes 494, 641 and 508 us (startup bench). Over 30 mismatch samples the trim alone takes 223 to 656 us at typical. Leakage through the boosts moves the output by +0.14% at typical and +0.26% at fast once settled.
+
+Cal source and mute (calsource and mute benches, schematic):
+- **I_CAL at 5.7 nA instead of 11:** a pfet switch in the ICAL path lost its drive to the body effect. It is an nfet gated from the buffered CAL.
+- **Imbalance of -4 to -5%** between +I_CAL and -I_CAL: the nfet diode's drain sat at 0.44 V against the sink's 0.9 V. Stacked diodes with a matched cascode on the sink, and pfet cascodes on both pfet copies, bring it under 0.01% without mismatch; 256 um2 mirror devices bring the mismatch sigma from 2.5 to 0.86% (20 samples at typical).
+- **0.44 fC at each drive edge** without dummies; half-width dummies on T give 0.06 fC.
+- **The mute cost 10.5% of the gain and HD3 of -70 dBc at slow** with nfet switches near threshold at 1.62 V and 0 C (about 2.4 MOhm against Z's 20 MOhm). The switches are pfets in a well tied to Z, closed before the other one opens by cross-coupled NORs.
+
+Comparator (comparator bench, schematic):
+- **A reference capacitor on VREF** drew 0.3 pC from the filter's reference at enable (a 66 mV dip). VREF is not used; only T is sampled.
+- **The stored levels decayed over the hold** through reset switches to VSS, which conducted at Vgs = 0. The later stages reset to NBIAS instead, and the bench sets gmin to 1e-15 S, since the default 1e-12 S drains more than the junctions do.
+- **The dummy switch took its charge through the still-closed sampling switch**, up to 3 mV from strobe to strobe; it is driven by an inverter of TRACK.
+- **The latch's reset kick** reached the stored inputs through closed reset switches during the strobe that completes the auto-zero, but the floating inputs at later ones; the latch now resets right after it decides.
+- **Offset up to -0.17 mV under mismatch** (8 samples at typical): the stages settle differently in the strobe that completes the auto-zero (next inputs held) and at decisions (inputs floating).
 
 ## Benches
 
@@ -61,9 +97,12 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **The loop bench split exactly two devices on X.** An extracted pair comes out as one device per finger, with renumbered names, so the split failed on every drawn conveyor. It now moves every device whose gate is on X to the break node and checks that each drains into FB (nfet) or DB (pfet). Extraction keeps the schematic's net names, so the nets find the pair where the device names no longer do. An extracted finger may list its source first, so either diffusion counts as the drain.
 - **The mid-rail sweep stopped `make datasheet-plots`.** `signoff sim` judges the centre bench's f0_nominal row at every corner that the call names, and exits non-zero because slow at 15 and 20 kOhm (37.7 and 37.1 kHz) and fast at 1 Ohm (42.25 kHz) fall outside 38 to 42 kHz, although the row holds at typical alone. The target ignores that exit status, and the plot script then requires one f0 for every corner and resistance of the sweep.
 
+- **Every transient started with EN low** once EN joined the logic pins, whose sources ramp from 0 V, so the filter powered up inside each transient and the tone bench's 1 to 1.25 ms window caught the end of it (HD3 -84 dBc at typical). EN now starts at its level; only the startup bench sets en_start=0.
+- **A singular matrix at DECISION** in the model's conveyor deck, which holds the logic pins but no comparator: the decision load capacitor sat in the shared pin file. It is now in the filter's fixture, beside the filter.
+- **`reset` undoes `alter`.** The off bench zeroes the ideal ITUNE and IREF sources with `alter` and ran its enabled check after a `reset`, which put them back beside the compliant sources: 8.6 uA at fast. The bench alters them again after the reset.
+
 ## Model
 
 - **The conveyor deck took 50 s, nearly all of it in the DC sweep** (model bench at typical, extracted conveyors). Every point of a sweep of Y minus X, even at 2 mV steps, failed Newton from the previous point and went through gmin stepping, about 0.3 s a point. A raised itl2 did not help, and `rshunt=1e12` did but changes the circuit. The sweep now runs at 5 mV steps (61 points over +-150 mV), which takes about 10 s, and a polynomial of degree 9 fitted over +-120 mV stands in for the curve.
 - **The 1% THD search ran out of the DC sweep at fast.** The first sweep (+-100 mV, fit over +-80 mV) gave less than 1% THD up to the 60 nA upper bound of the search, and with a higher bound CCII2's swing at A (128 mV at typical) left the fitted range. The sweep now reaches +-150 mV, and the search stops at the largest input whose swings stay inside the fit, where it must already exceed 1%, or the bench fails.
 - **HD2 below the transistors' with Y swept for every conveyor** (-61.6 against -58.3 dBc at typical). CCII1 and CCII3 have Y on VREF and X on T, so in the filter X moves and Y stays. Their sweep now moves X, which brought the model to -60.1 dBc. The rest of the gap is recorded in the model notes.
-
