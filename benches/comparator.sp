@@ -1,4 +1,4 @@
-* Comparator offset after auto-zero, early and after a 15 ms hold, added capacitance on T, supply current
+* Comparator offset after auto-zero, early and after a 15 ms hold, capacitance on T, supply current
 .include ../cells/comparator.spice
 
 * TIMING
@@ -7,12 +7,12 @@
 * staircase is the low range's longest search.
 .param period=12.5u strobe_high=8.33u edge=10n
 .param cal_on=5u az_end=105u complete=110u
-.param early={complete + 90u} late={az_end + 15m} steps=61
+.param early={complete + 90u} late={az_end + 15m} steps=21
 .param stop_early={early + steps*period} cal_off={late + steps*period + 10u}
-.param t_shift=3m stair_start=-0.3m stair_step=10u lead=80u
-.param capmode=0 rtank=200k wave=1m f_drive=40k
-.csparam period={period} strobe_high={strobe_high} az_end={az_end} complete={complete}
-.csparam early={early} late={late} steps={steps} cal_off={cal_off} f_drive={f_drive}
+.param t_shift=3m stair_start=-0.2m stair_step=20u lead=80u
+.param cal_dc=0 az_dc=0
+.csparam period={period} strobe_high={strobe_high} cal_on={cal_on} az_end={az_end} complete={complete}
+.csparam early={early} late={late} steps={steps} cal_off={cal_off} supply={vdd}
 
 * SUPPLY AND ICMP
 * The bias block's ICMP leg is a plain nfet mirror here. Its reference is not counted in idd.
@@ -30,34 +30,43 @@ CVREF VREF 0 4p
 * TANK NODE
 * The rest level sits t_shift above VREF. Each staircase starts lead before its first strobe
 * and steps 6 us before each strobe, so T is still moving slowly when it is sampled.
-VTREST TREST 0 {vmid + t_shift}
-BSTAIR TDRIVE TREST V = capmode ? (time > 115u ? wave*sin(2*pi*f_drive*(time - 115u)) : 0) : (time > early - lead && time < stop_early - 6u) ? stair_start + stair_step*max(0, floor((time - early + 6u)/period)) : ((time > late - lead && time < late + steps*period - 6u) ? stair_start + stair_step*max(0, floor((time - late + 6u)/period)) : 0)
-RTANK TDRIVE T {rtank}
+VTREST TREST 0 dc {vmid + t_shift} ac 1
+BSTAIR TDRIVE TREST V = (time > early - lead && time < stop_early - 6u) ? stair_start + stair_step*max(0, floor((time - early + 6u)/period)) : ((time > late - lead && time < late + steps*period - 6u) ? stair_start + stair_step*max(0, floor((time - late + 6u)/period)) : 0)
+RTANK TDRIVE T 200k
 CTANK T 0 50p
 VTSENSE T TPIN 0
 
 * LOGIC PINS
-VCAL CALDRV 0 pwl(0 0 {cal_on} 0 {cal_on + edge} {vdd} {cal_off} {vdd} {cal_off + edge} 0)
+* The DC levels serve the AC runs only.
+VCAL CALDRV 0 dc {cal_dc} pwl(0 0 {cal_on} 0 {cal_on + edge} {vdd} {cal_off} {vdd} {cal_off + edge} 0)
 RCAL CALDRV CAL 1k
-VAZ AZDRV 0 pwl(0 {vdd} {az_end} {vdd} {az_end + edge} 0)
+VAZ AZDRV 0 dc {az_dc} pwl(0 {vdd} {az_end} {vdd} {az_end + edge} 0)
 RAZ AZDRV AZ 1k
 * One strobe completes the auto-zero, then one strobe for each step of each staircase.
-VSTCOMP STCOMP 0 pulse(0 {vdd*(1 - capmode)} {complete} {edge} {edge} {strobe_high} 1 1)
-VSTEARLY STEARLY STCOMP pulse(0 {vdd*(1 - capmode)} {early} {edge} {edge} {strobe_high} {period} {steps})
-VSTLATE STDRV STEARLY pulse(0 {vdd*(1 - capmode)} {late} {edge} {edge} {strobe_high} {period} {steps})
+VSTCOMP STCOMP 0 pulse(0 {vdd} {complete} {edge} {edge} {strobe_high} 1 1)
+VSTEARLY STEARLY STCOMP pulse(0 {vdd} {early} {edge} {edge} {strobe_high} {period} {steps})
+VSTLATE STDRV STEARLY pulse(0 {vdd} {late} {edge} {edge} {strobe_high} {period} {steps})
 RSTROBE STDRV STROBE 1k
 
 XDUT VDDC 0 CAL ICMP TPIN VREF AZ STROBE DECISION comparator
 CDECISION DECISION 0 2f $ the tuner's first flip-flop
 
-* Trapezoidal integration does not repeat the sampling switch's charge to within 10 uV after a
-* long quiet interval, so the deck uses gear with reltol 1e-5. The default gmin of 1e-12 S would
-* drain a stored node at 0.35 V by 0.35 pA, several times the kit's junction leakage at 70 C.
-.option method=gear reltol=1e-5 gmin=1e-15
+* Gear repeats the sampling switch's charge after the quiet hold, where trapezoidal integration
+* does not. Reltol 1e-4 moved the threshold of one sample by less than 1 uV against 3e-5. The
+* default gmin of 1e-12 S would drain a stored node at 0.35 V by 0.35 pA, several times the
+* kit's junction leakage at 70 C.
+.option method=gear reltol=1e-4 gmin=1e-15
 
 .control
-save v(t) v(decision) v(strobe) vddcmp#branch vtsense#branch
-tran 0.2u 15.95m 0 5u
+save v(t) v(decision) vddcmp#branch vtsense#branch
+tran 0.2u 15.7m 0 5u
+
+* CHARGE DRAWN FROM T AT CAL RISE
+* SAMPLE starts from VSS here, as after power-up. A recalibration finds it at the last rest level.
+let kick_to = cal_on + 50u
+meas tran q_kick integ vtsense#branch from=$&cal_on to=$&kick_to
+let t_kick_fc = 1e15*q_kick
+print t_kick_fc
 
 * REST LEVEL
 * Taken before the strobe that completes the auto-zero, which samples T at rest.
@@ -111,23 +120,20 @@ let idd_off_na = 1e9*idd_off
 print idd_on_na idd_off_na
 
 * CAPACITANCE ON T
-* A second run drives T stiffly with a 40 kHz sine while the comparator tracks after its
-* auto-zero, with no strobe, and takes the capacitance from the quadrature part of the pin current.
-alterparam capmode=1
-alterparam rtank=1
+* AC runs at 40 kHz with STROBE low, in normal operation (CAL low) and while tracking between
+* decisions (CAL high, AZ low).
 reset
 save v(t) vtsense#branch
-tran 0.05u 215u 0 0.1u
-let omega = 2*pi*f_drive
-let v_cos = v(t)*cos(omega*(time - 115u))
-let v_sin = v(t)*sin(omega*(time - 115u))
-let i_cos = vtsense#branch*cos(omega*(time - 115u))
-let i_sin = vtsense#branch*sin(omega*(time - 115u))
-meas tran vc integ v_cos from=115u to=215u
-meas tran vs integ v_sin from=115u to=215u
-meas tran ic integ i_cos from=115u to=215u
-meas tran is integ i_sin from=115u to=215u
-let t_cap_ff = 1e15*(ic*vs - is*vc)/(vc^2 + vs^2)/omega
-print t_cap_ff
+ac lin 1 40k 40k
+let idle_ff = 1e15*imag(vtsense#branch/v(t))/(2*pi*40e3)
+set idle = $&idle_ff
+set high = $&supply
+alterparam cal_dc=$high
+reset
+save v(t) vtsense#branch
+ac lin 1 40k 40k
+let t_cap_cal_ff = 1e15*imag(vtsense#branch/v(t))/(2*pi*40e3)
+let t_cap_idle_ff = $idle
+print t_cap_idle_ff t_cap_cal_ff
 .endc
 .end

@@ -2,9 +2,9 @@
 
 * NOMINAL BIAS CURRENTS
 * From an operating point of the whole filter at typical, nominal ITUNE, high range and the default
-* Q code (the centre bench's fixture with .op, extracted gyrator and ccii, schematic bias): IB1 84.6 nA,
-* IB2 112.8 nA, IB3 42.2 nA.
-.param bias_scale=1 ib1_nominal=84.6n ib2_nominal=112.8n ib3_nominal=42.2n rmid=10k
+* Q code (the centre bench's fixture with .op, extracted gyrator and ccii, schematic bias and trim):
+* IB1 42.3 nA, IB2 56.4 nA, IB3 21.1 nA.
+.param bias_scale=1 ib1_nominal=42.3n ib2_nominal=56.4n ib3_nominal=21.1n rmid=10k
 
 * SUPPLY AND MID-RAIL
 VDD VDD 0 {vdd}

@@ -83,10 +83,10 @@ XMB23 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 p
 XMB24 B2BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ IB2 finger, alike to the IB1 fingers
 
 * IB3 LEG AND Q CODE
-* CCII3 is centred on the excess phase of the extracted gyrator, which takes 13.5 units for Q near 4.7,
+* CCII3 is centred on the excess phase of the extracted gyrator, which takes 14.5 units for Q near 4.7,
 * the middle of the Q window in 1/Q.
-XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=7.125 l=2 ad=2.06625 as=2.06625 pd=14.83 ps=14.83 $ cascode, same W/L as its bottom
-XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=14.25 l=4 ad=4.1325 as=4.1325 pd=29.08 ps=29.08 $ 9.5 units, always on
+XMB3C IB3 VCAS B3BOT VSS sky130_fd_pr__nfet_01v8 w=7.875 l=2 ad=2.28375 as=2.28375 pd=16.33 ps=16.33 $ cascode, same W/L as its bottom
+XMB3 B3BOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=15.75 l=4 ad=4.5675 as=4.5675 pd=32.08 ps=32.08 $ 10.5 units, always on
 * Each code leg is a series stack of three reference fingers, so narrow and short devices stay out of the ratio.
 * A stack of three 13.5 um fingers gives 11% more than 3 units, so the stacks use the 12 um finger.
 XMS0 IB3 Q0B Q0LEG VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while Q0 low

@@ -77,7 +77,8 @@ XMLCN3 LCMID2 DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * DONE is set by the latch's decision and cleared by STROBE. It returns the latch to reset at
 * once, so that nothing switches in the latch while STROBE is high, in the strobe that completes
 * the auto-zero as in every later one. The sampling switch and the equalizers close only after
-* the decision and open at the rising edge of STROBE.
+* the decision and open at the rising edge of STROBE. CAL low holds them open, so that T carries
+* the same load in normal operation as during the lock, and SAMPLE keeps the last rest level.
 XMUNP1 UNDECIDED LATCHOUTA UNMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMUNP2 UNMID LATCHOUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMUNN1 UNDECIDED LATCHOUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
@@ -90,14 +91,12 @@ XMDBP1 DONEB STROBEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XMDBP2 DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMDBN1 DONEB STROBEB DBMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMDBN2 DBMID DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMRDP1 READY DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMRDP2 READY CALON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMRDN1 READY DONEB RDMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMRDN2 RDMID CALON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMTRP1 TRACKB STROBEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMTRP2 TRACKB READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XMTRP2 TRACKB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XMTRP3 TRACKB CALON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMTRN1 TRACKB STROBEB TRMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XMTRN2 TRMID READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XMTRN2 TRMID DONE TRMID2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XMTRN3 TRMID2 CALON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMTIP TRACK TRACKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XMTIN TRACK TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 * The dummy turns on only after the switch is off, so it takes its charge from SAMPLE.

@@ -42,6 +42,17 @@ OWN_ROWS = [
     ("lo_decay", "Step decay ratio, low range", "ITUNE = 100 nA", "response", "extracted"),
     ("follow_error", "Y-to-X error of each conveyor", "Y from 0.1 V to VDD - 0.1 V", "follow", "extracted, each conveyor"),
     ("rz1_ratio", "CCII1's Rz over its Rx", "40 kHz", "rz", "extracted ccii1"),
+    ("supply_tuned", "Supply current, tuned, worst Q code", "ITUNE tuned to 40 kHz", "supply_tuned", "extracted"),
+    ("off_current", "Supply current with EN low", "compliant ITUNE and IREF sources, fast corner", "off", "extracted"),
+    ("tank_load", "Capacitance added to T by the cal source and comparator", "40 kHz, CAL low or high", "tank_load", "schematic"),
+    ("trim_monotonic", "Trim, smallest step", "every code, in % of the scale", "trim", "schematic"),
+    ("trim_monotonic_mismatch", "", "30 samples, typical corner", "trim", "schematic"),
+    ("trim_step", "Trim, largest step", "every code, in % of the scale", "trim", "schematic"),
+    ("trim_step_mismatch", "", "30 samples, typical corner", "trim", "schematic"),
+    ("trim_supply", "Trim, supply current", "ITUNE = 100 nA, code 55, typical corner", "trim", "schematic"),
+    ("cal_imbalance", "Cal source, +I_CAL against -I_CAL", "high range", "calsource", "schematic"),
+    ("cal_charge", "Cal source, charge into T at one edge", "high range, worst edge", "calsource", "schematic"),
+    ("mute_out_peak", "Mute, largest load current at a MUTE edge", "100 kOhm and 1 pF to VMID", "mute", "schematic"),
 ]
 
 GYRATOR_ROWS = [
@@ -58,6 +69,12 @@ FIGURES = [
     ("loop.pm_1pf_deg", "Loop phase margin with 1 pF alone at X, worst", "", "deg", "extracted ccii1 and ccii"),
     ("startup.out_peak_na", "Largest output excursion after power-up", "VDD from 0 V in 10 us", "nA", "extracted"),
     ("startup.out_settle_us", "Output within 1 nA of its final value after power-up", "VDD from 0 V in 10 us", "us", "extracted"),
+    ("trim.scale_min", "Trim scale at code 0", "ITUNE = 100 nA", "", "schematic"),
+    ("trim.scale_max", "Trim scale at code 127", "ITUNE = 100 nA", "", "schematic"),
+    ("trim.unity_code", "Trim code nearest a scale of 1", "ITUNE = 100 nA", "", "schematic"),
+    ("trim.trim_settle_us", "Trim settling after EN rises, to 0.5%", "ITUNE = 100 nA, code 55", "us", "schematic"),
+    ("calsource.i_plus_na", "I_CAL", "high range", "nA", "schematic"),
+    ("calsource.i_plus_lo_na", "", "low range", "nA", "schematic"),
 ]
 
 

@@ -39,12 +39,20 @@ The gyrator presents L = C1 Rx1 (Rx2 + R_MID) / (alpha1 alpha2) at T, where R_MI
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | VMID | input | 0.9 V | mid-rail; returns CCII2's X current |
-| IREF | current in | 100 nA sunk | biases the VREF resistor |
-| ITUNE | current in | 50 to 200 nA, 100 nA nominal | sets every conveyor current |
+| IREF | current in | 100 nA sunk | biases the VREF resistor and the comparator |
+| ITUNE | current in | 50 to 200 nA, 100 nA nominal | sets every conveyor current through the trim |
 | RANGE | logic in | static | 1 selects the 40 kHz range, 0 the 10 kHz range |
 | Q1, Q0 | logic in | static | current of CCII3, default code 10 |
+| EN | logic in | static | 1 enables the filter; 0 turns every analog current off, the ITUNE and IREF pins opened |
+| T6..T0 | logic in | static | trim code, T6 the MSB: ITUNE scaled by 0.70 at code 0 to 1.40 at code 127 |
+| MUTE | logic in | | 1 steers CCII3's Z current to VMID, so OUT carries only leakage |
+| CAL | logic in | | 1 powers the cal source and the comparator |
+| DRVP, DRVN | logic in | | +I_CAL (DRVP) or -I_CAL (DRVN) into the tank node; both low drive nothing |
+| AZ | logic in | | 1 auto-zeroes the comparator on the tank at rest; falls while STROBE is low |
+| STROBE | logic in | clock | the rising edge samples the tank node; the first strobe after AZ completes the auto-zero |
+| DECISION | logic out | | 1 when the tank node was above its stored rest level, valid from STROBE's fall to the next fall |
 | IN | current in | tank node T, no DC current | signal input from the preamplifier |
-| OUT | current out | CCII3 Z port | signal output, inverted at f0 |
+| OUT | current out | CCII3 Z port through the mute | signal output, inverted at f0 |
 
 ## Operating conditions
 
@@ -60,11 +68,11 @@ The gyrator presents L = C1 Rx1 (Rx2 + R_MID) / (alpha1 alpha2) at T, where R_MI
 | Source at IN, capacitance to VSS | | 2 | | pF |
 | Load at OUT, to VMID | | 100 kOhm and 1 pF in parallel | | |
 
-The logic pins are static. The testbenches drive them through 1 kOhm with 1 us edges, source IREF and ITUNE from VDD, and feed VMID through the mid-rail source resistance (10 kOhm unless stated). Figure 4 gives the centre frequency against that resistance.
+RANGE, the Q pins, EN and the trim are static. The testbenches drive every logic pin through 1 kOhm with 1 us edges, source IREF and ITUNE from VDD, and feed VMID through the mid-rail source resistance (10 kOhm unless stated). Figure 4 gives the centre frequency against that resistance.
 
 ## Electrical characteristics
 
-The figures below come from one `signoff run signoff/bandpass.toml` on commit 60312ee (its `spec/values.csv`), whose cells are those of commit 09bb5fe, with no mismatch except the 30-sample mismatch row, and the two model rows from the model bench on commit 685c924 (`make model-table`, doc/model.md). Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating conditions, high range, default Q code, unless stated. A testbench that is tuned to 40 kHz searches ITUNE inside its own run. Typ is the typical corner, and Min and Max are taken over the typical, slow and fast corners:
+Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating conditions, high range, default Q code, EN high, MUTE, CAL and the drive low, and the trim at code 55, unless stated. A testbench that is tuned to 40 kHz searches ITUNE inside its own run. Typ is the typical corner, and Min and Max are taken over the typical, slow and fast corners; a row with mismatch samples shows its worst sample or its statistic:
 
 | Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -72,49 +80,12 @@ The figures below come from one `signoff run signoff/bandpass.toml` on commit 60
 | slow | ss | 1.62 | 0 | high |
 | fast | ff | 1.98 | 70 | low |
 
-In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias and C2 ran from their schematics. signoff labels these rows "on the schematic" because bias has no layout. Every run's cells file was checked with scripts/check_extracted.py. The Limit column gives the specification's limit, and a limit marked (own) is a row that the project added after the design review.
+In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias, trim, cal source, comparator, mute and C2 ran from their schematics. signoff labels these rows "on the schematic" because those blocks have no layout. Every run's cells file was checked with scripts/check_extracted.py. The Limit column gives the specification's limit for the rows of the specification, and the project's own limit for the rows of our own.
 
-| Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 19.97 | 21.11 | 21.42 | kHz | tuning | extracted |
-| | ITUNE = 200 nA | at least 44 | 72.10 | 75.72 | 77.06 | kHz | tuning | extracted |
-| | ITUNE = 100 nA, typical corner | 38 to 42 | | 40.31 | | kHz | centre | extracted |
-| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.25 | 5.63 | 5.72 | kHz | tuning | extracted |
-| | ITUNE = 200 nA | at least 11 | 19.97 | 21.11 | 21.42 | kHz | tuning | extracted |
-| | ITUNE = 100 nA | 8 to 12.5 (own) | 10.27 | 10.94 | 11.10 | kHz | tuning | extracted |
-| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | | 0.0171 | | | centre | extracted |
-| Q | tuned to 40 kHz | 3.5 to 7 | 4.70 | 4.74 | 4.79 | | response | extracted |
-| Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.0049 | 0.0051 | 0.0053 | | response | extracted |
-| | worst of the four Q codes | at most 0.1 (own) | 0.0167 | 0.0176 | 0.0186 | | response | extracted |
-| | low range, ITUNE = 100 nA | at most 0.1 (own) | 0.0020 | 0.0020 | 0.0025 | | response | extracted |
-| Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -1.05 | -0.92 | -0.85 | dB | tone | extracted |
-| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 (own) | -2.81 | -2.47 | -2.31 | dB | tuning | extracted |
-| HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -92.0 | -91.3 | -79.4 | dBc | tone | extracted |
-| Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 | | 0.306 | | nA rms | noise | extracted |
-| Supply current | typical corner | at most 4.5 | | 4.07 | | uA | supply | extracted |
-| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.59 | 0.70 | 0.91 | % | supply_shift | extracted |
-| Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.9 | 91.0 | 91.1 | deg | loop | extracted ccii1 and ccii |
-| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 366 | 394 | 415 | us | startup | extracted |
-| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 (own) | 14.7 | 15.9 | 16.4 | mV | follow | extracted, each conveyor |
-| CCII1's Rz over its Rx | 40 kHz | at least 100 (own) | 145 | 149 | 152 | | rz | extracted ccii1 |
-| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.74 | 0.81 | 0.89 | % | model | model and extracted |
-| Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.0 | 41.1 | 41.1 | dB | model | model |
+<!-- results tables: begin -->
+<!-- results tables: end -->
 
-The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there. The runs at the crossings of process, supply, temperature and passives (Corner crossings, extracted) hold every row that they judge.
-
-The same runs printed these figures, which no limit judges:
-
-| Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlist |
-|---|---|---|---|---|---|---|---|
-| ITUNE for 40 kHz | | 97.6 | 99.2 | 104.6 | nA | response | extracted |
-| Q, code 00 | tuned to 40 kHz | 3.53 | 3.54 | 3.55 | | response | extracted |
-| Q, code 01 | tuned to 40 kHz | 4.24 | 4.26 | 4.29 | | response | extracted |
-| Q, code 11 | tuned to 40 kHz | 6.07 | 6.17 | 6.30 | | response | extracted |
-| Q at twice the tuned ITUNE | default code | 4.78 | 4.78 | 4.84 | | response | extracted |
-| Loop phase margin with 1 pF alone at X, worst | | 44.2 | 45.7 | 47.7 | deg | loop | extracted ccii1 and ccii |
-| Largest output excursion after power-up | VDD from 0 V in 10 us | 294 | 431 | 521 | nA | startup | extracted |
-| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 385 | 414 | 446 | us | startup | extracted |
-| Output DC current at rest | 2.9 to 3 ms after power-up | -0.92 | -0.55 | -0.37 | nA | startup | extracted |
+The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there.
 
 The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted). The 100-sample run of `make mismatch` (Mismatch, 100 samples at typical) gives a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code (centre and response benches, typical, extracted).
 

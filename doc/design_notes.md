@@ -58,6 +58,8 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **Finger turns changed from run to run.** The drawing script picked among equally good turns by iterating over a Python set, whose order follows string hashing, so a device such as XMKD could come out either way round. The script now keeps the turns in order, and two builds give the same drawing.
 - **One gate bar for both dummies of an island** spanned the island and found no room beside the pair's bars. Each dummy at an island's end now gets a bar of its own.
 
+- **Q rose from 4.74 to 5.04 at typical** with the self-tuning blocks, the pair and mirror dummies and the half-unit references in place (response bench, with the comparator's input moved off T to leave its present sampling capacitor out). The dummies put diffusion on CCII1's inner nodes DA and PB, and the cause was not split further. The always-on IB3 leg XMB3 went from 9.5 to 10.5 units, which gives 4.74, 4.68 and 4.80 at typical, slow and fast, and 3.53 to 6.30 over the four codes.
+
 ## Self-tuning blocks
 
 Trim (trim bench, schematic):
