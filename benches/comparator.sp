@@ -52,10 +52,10 @@ XDUT VDDC 0 CAL ICMP TPIN VREF AZ STROBE DECISION comparator
 CDECISION DECISION 0 2f $ the tuner's first flip-flop
 
 * Gear repeats the sampling switch's charge after the quiet hold, where trapezoidal integration
-* does not. Reltol 1e-4 moved the threshold of one sample by less than 1 uV against 3e-5. The
-* default gmin of 1e-12 S would drain a stored node at 0.35 V by 0.35 pA, several times the
-* kit's junction leakage at 70 C.
-.option method=gear reltol=1e-4 gmin=1e-15
+* does not. Reltol 3e-5 moved the threshold of one sample by 0.6 uV against 1e-5, while at 1e-4
+* the decisions along a staircase were no longer monotonic. The default gmin of 1e-12 S would
+* drain a stored node at 0.35 V by 0.35 pA, several times the kit's junction leakage at 70 C.
+.option method=gear reltol=3e-5 gmin=1e-15
 
 .control
 save v(t) v(decision) vddcmp#branch vtsense#branch

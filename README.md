@@ -67,15 +67,15 @@ CAL low switches the cal source and the comparator off and leaves their load on 
 
 ### Power-up
 
-VDD and the logic pins ramp from 0 V in 10 us. OUT then carries a transient of up to 424 nA at typical (526 nA at slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after 414 us (446 us at slow), inside the start-up row's 1 ms (startup bench). The receiver should ignore OUT for the first millisecond after power-up.
+VDD, EN and the logic pins ramp from 0 V in 10 us. The trim's reference then charges, helped by start-up boosts that fade as each gate reaches its operating point, and the gyrator loop finds its operating point, while OUT carries a transient of a few hundred nanoamps. The start-up row and the output excursion and settling figures in the tables above give the times. The receiver should ignore OUT for the first millisecond after power-up; in the self-tuning filter the tuner's MUTE will hold it.
 
 ### Mid-rail source resistance
 
-CCII2's X current returns through VMID, so the mid-rail's source resistance adds to Rx2 and is part of L. The centre bench at typical gives 41.72 kHz with VMID driven through 1 Ohm and 40.31 kHz through the nominal 10 kOhm, so f0 is 3.5% higher from a stiff mid-rail (`signoff sim signoff/bandpass.toml centre --corner typical --samples 0 --at rmid=1,10k`, extracted). The benches take the resistance as the parameter rmid.
+CCII2's X current returns through VMID, so the mid-rail's source resistance adds to Rx2 and is part of L. The centre bench at typical gives 41.72 kHz with VMID driven through 1 Ohm and 40.31 kHz through the nominal 10 kOhm, so f0 is 3.5% higher from a stiff mid-rail (`signoff sim signoff/bandpass.toml centre --corner typical --samples 0 --at rmid=1,10k`, extracted, on commit 09bb5fe before the self-tuning blocks). The benches take the resistance as the parameter rmid.
 
 ### Tuning law
 
-The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.52 and 1.88 times the nominal f0 at 0.5 and 2 times ITUNE at typical. The design review found the mid-rail resistance above to be the largest cause on the first cut. The range rows hold with margin.
+The centre frequency is not quite proportional to ITUNE: the tuning bench gives 0.53 and 1.87 times the nominal f0 at 0.5 and 2 times ITUNE at typical (the tuning rows in the tables above). The design review found the mid-rail resistance above to be the largest cause on the first cut. The range rows hold with margin.
 
 ## Ports
 

@@ -81,7 +81,17 @@ Comparator (comparator bench, schematic):
 - **The stored levels decayed over the hold** through reset switches to VSS, which conducted at Vgs = 0. The later stages reset to NBIAS instead, and the bench sets gmin to 1e-15 S, since the default 1e-12 S drains more than the junctions do.
 - **The dummy switch took its charge through the still-closed sampling switch**, up to 3 mV from strobe to strobe; it is driven by an inverter of TRACK.
 - **The latch's reset kick** reached the stored inputs through closed reset switches during the strobe that completes the auto-zero, but the floating inputs at later ones; the latch now resets right after it decides.
-- **Offset up to -0.17 mV under mismatch** (8 samples at typical): the stages settle differently in the strobe that completes the auto-zero (next inputs held) and at decisions (inputs floating).
+- **Offset up to -0.17 mV under mismatch** (8 samples at typical): the stages settle differently in the strobe that completes the auto-zero (next inputs held) and at decisions (inputs floating). The later stages' inputs were also held at NBIAS, the bleeds' gate, which the outputs' common-mode motion moved by about 2 mV; with an ideal separate reset level the worst sample gave -0.04 mV. Attempts on scratch copies, auto-zero and one staircase at typical, sample N at seed N:
+  1. A separate 10 nA reset diode, the later inputs shorted in pairs until the completing strobe ends, and a half-size dummy on T: -0.031 mV without mismatch, worst -0.171 mV over samples 1 to 9, two samples beyond +-0.2 mV. Stage 1's output offset (up to 23 mV) settles 3.6 to 6.6% differently with its next input shorted and floating.
+  2. Faster stages (50 fF coupling, 4/1 pairs in stages 2 to 4, 3 nA diodes): the stored levels matched within 0.1 mV at the latch, but the gain fell to 16 and the latch's own offset of about 3 mV gave -0.18 mV. With 2 nA diodes and 2/2 latch cross devices the gain was 67 and three samples gave +0.069, -0.041 and +0.018 mV, but another saturated its fourth stage.
+  3. Attempt one with the 2/2 latch cross devices: worst +0.233 mV over samples 1 to 8.
+  4. The first cell with only the separate reset diode: +0.306 mV on one sample.
+
+  None beat the first cell, which is kept. Over 30 samples at typical (`signoff sim sim/comparator.toml comparator --corner typical --samples 30`) 17 miss 0.1 mV, the worst at 0.197 mV, and 4 lie outside the bench's +-0.2 mV staircase. The row stands in signoff/pending. Meeting it needs complete settling and a gain of 100 or more ahead of the latch, or another auto-zero scheme. The offset's fixed part from the auto-zero's own noise was estimated by hand at about 0.25 mV rms (kT/C of the input and stage-2 resets, stage 1's noise), which a majority of decisions does not remove; it was not simulated.
+- **A bench at reltol 1e-4 gave non-monotonic decisions** along the staircase, and 17 of 30 samples landed near +-0.15 mV. The bench runs at reltol 3e-5, within 0.6 uV of 1e-5 on one sample, in 32 s.
+- **The sampling capacitor loaded T with 1.03 pF while CAL was low** (tank_load bench), because TRACK followed STROBE alone. TRACK now needs CAL high too: 4 fF idle, 49 fF calibrating.
+- **Supply current of 6.7 uA at typical** (supply bench, against 4.0 uA at slow and fast). The comparator's DONE latch, two NANDs that become a plain latch with CAL and STROBE low, had an operating point between its states, and the transient never left it. XMDNK now holds DONE low while CAL is low: 4.01 uA.
+- **About 0.8 pC flows out of T when CAL first rises** (0.7 to 1.0 over the corners, about 16 mV on C2), because the sampling node starts at VSS after power-up. The tuner's auto-zero count must cover its decay. A recalibration was not simulated.
 
 ## Benches
 
