@@ -136,7 +136,7 @@ mismatch: $(SETUP)
 MODEL_RUNS := build/model_table
 model-table: $(SETUP) layout
 	rm -rf $(MODEL_RUNS)
-	-signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 2 --out $(MODEL_RUNS)/run
+	-signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 3 --out $(MODEL_RUNS)/run
 	-signoff sim $(CONFIG) model --corner slow --at temp=70 --samples 0 -j 1 --out $(MODEL_RUNS)/hot
 	$(PYTHON) scripts/model_table.py --source "$(SOURCE)" --doc doc/model.md \
 		Typical=$(MODEL_RUNS)/run/spec/model/typical/command.log \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, a second time before the first transistor cut, and a third time before the core was drawn. Each finding below held for the plan. The table gives the failing case, how bad it was, what we changed, and the row, bench or run that shows the fix. Rows are those of ``signoff/bandpass.toml``; "pending" means the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, a second time before the first transistor cut, a third time before the core was drawn, and a fourth time once the filter was drawn, with the plan for self-tuning. Each finding below held for the plan. The table gives the failing case, how bad it was, what we changed, and the row, bench or run that shows the fix. Rows are those of ``signoff/bandpass.toml``; "pending" means the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -163,7 +163,7 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
      - VREF's MOS resistor distorts at 70 C: HD3 of -77.7 dBc at typical and 70 C against -91.2 at 27 C.
      - serious
      - A 1 pF MIM (XCG) from the resistor's gate to VREF holds its gate-to-source voltage at 40 kHz. Left to the replica, the gate followed VMID through 12 MOhm. A capacitor to VMID made it worse (-76.2 dBc), one to VSS too (-75.7 dBc).
-     - hd3 at every corner; the tone bench at typical and 70 C before and after, recorded in doc/design_notes.md; the model's HD3 beside the transistors' (doc/model.md)
+     - hd3 at every corner (-89.3, -90.4 and -91.3 dBc at typical, slow and fast, .ci/run on commit b48383b); the tone bench at typical and 70 C before and after, recorded in doc/design_notes.md; the model's HD3 beside the transistors' (doc/model.md)
    * - R18
      - The low range starts in 1.17 to 1.28 ms, over the 1 ms of the start-up row.
      - serious
@@ -173,7 +173,7 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
      - Tuned to 40 kHz on slow silicon the supply passes 4.5 uA, and Q code 00 draws 4.38 uA at typical.
      - serious
      - Each conveyor's tail reference and IB diode now run at half a unit, on the same finger shapes as before, which saves about 0.25 uA at typical. Three attempts are recorded in doc/design_notes.md.
-     - supply_tuned (stretch) at every corner, worst Q code
+     - supply_tuned (stretch) at every corner, worst Q code: 4.28, 4.40 and 4.31 uA at typical, slow and fast (.ci/run on commit b48383b)
    * - R20
      - The pairs' dummies sat on islands of their own, and both diffusion ends of each pair were Y-side fingers.
      - minor
@@ -183,7 +183,7 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
      - At I_CAL = 50 nA the gyrator compresses and the lock lands 4.2 to 7.5% high.
      - serious
      - I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/5 at half-unit IB), about 11 nA at typical, so it follows RANGE, ITUNE and the trim. The comparator is auto-zeroed.
-     - calsource bench (I_CAL and its imbalance in both ranges); comparator_offset. Pending: the lock at I_CAL and 2 I_CAL comes with the whole-loop bench
+     - calsource bench (I_CAL and its imbalance in both ranges); comparator_offset, which is not met and stands in signoff/pending. Pending: the lock at I_CAL and 2 I_CAL comes with the whole-loop bench
    * - R22
      - The successive approximation truncates, up to a whole step low.
      - serious

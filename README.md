@@ -30,16 +30,90 @@ The filter carries the analog half of a loop that tunes it to the sensor's trans
 Every figure below comes from one `signoff run` of each configuration, written into this page and into the datasheet by scripts/results_tables.py (`make tables`), which reads the rows from the run's spec/values.csv and the other figures from the same run's bench logs. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only). Bias, trim, cal source, comparator, mute and C2 run from their schematics, so signoff labels each row "on the schematic"; the runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. Rows that run only at one corner show that corner alone. The rows of the tuner and the whole loop are not built yet and stand in signoff/pending.
 
 <!-- results tables: begin -->
+Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit b48383b (.ci/run on a clean clone).
+
+Rows of the specification:
+
+| Parameter | Conditions | Limit | Typical | Slow | Fast | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 21.1 | 19.9 | 21.6 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 44 | 75.4 | 71.5 | 77.0 | kHz | tuning | extracted |
+|  | ITUNE = 100 nA, typical corner | 38 to 42 | 40.2 |  |  | kHz | centre | extracted |
+| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.66 | 5.26 | 5.79 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 11 | 21.1 | 19.9 | 21.5 | kHz | tuning | extracted |
+| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | 0.022 |  |  |  | centre | extracted |
+| Q | tuned to 40 kHz | 3.5 to 7 | 4.74 | 4.68 | 4.80 |  | response | extracted |
+| Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.00495 | 0.00459 | 0.00525 |  | response | extracted |
+| Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -0.297 | -0.444 | -0.215 | dB | tone | extracted |
+| HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -89.3 | -90.4 | -91.3 | dBc | tone | extracted |
+| Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 |  | 0.329 |  | nA | noise | extracted |
+| Supply current | typical corner | at most 4.5 | 4.01 |  |  | uA | supply | extracted |
+| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 1.04 | 1.29 | 0.918 | % | supply_shift | extracted |
+| Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.7 | 90.7 | 90.9 | deg | loop | extracted ccii1 and ccii |
+| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 488 | 621 | 508 | us | startup | extracted |
+| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.902 | 1.19 | 0.563 | % | model | model and extracted |
+| Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.5 | 41.5 | 41.4 | dB | model | model |
+
+Rows of our own:
+
+| Parameter | Conditions | Limit | Typical | Slow | Fast | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 11.0 | 10.2 | 11.2 | kHz | tuning | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -1.89 | -2.22 | -1.73 | dB | tuning | extracted |
+| Step decay ratio, worst of the four Q codes | tuned to 40 kHz | at most 0.1 | 0.0169 | 0.0154 | 0.0185 |  | response | extracted |
+| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00194 | 0.00241 | 0.00172 |  | response | extracted |
+| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 15.8 | 16.4 | 14.7 | mV | follow | extracted, each conveyor |
+| CCII1's Rz over its Rx | 40 kHz | at least 100 | 149 | 153 | 146 |  | rz | extracted ccii1 |
+| Supply current, tuned, worst Q code (stretch) | ITUNE tuned to 40 kHz | at most 4.5 | 4.28 | 4.40 | 4.31 | uA | supply_tuned | extracted |
+| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  |  | 3.71 | nA | off | extracted |
+| Capacitance added to T by the cal source and comparator | 40 kHz, CAL low or high | at most 0.2 | 0.0493 | 0.05 | 0.0477 | pF | tank_load | schematic |
+| Trim, smallest step | every code, in % of the scale | at least 0 | 0.353 | 0.357 | 0.347 | % | trim | schematic |
+|  | 30 samples, typical corner | at least 0 | 0.153 |  |  | % | trim | schematic |
+| Trim, largest step | every code, in % of the scale | at most 1 | 0.87 | 0.858 | 0.888 | % | trim | schematic |
+|  | 30 samples, typical corner | at most 1 | 0.898 |  |  | % | trim | schematic |
+| Trim, supply current | ITUNE = 100 nA, code 55, typical corner | at most 0.15 | 0.145 |  |  | uA | trim | schematic |
+| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | 0.00158 | 0.00817 | 0.00876 | % | calsource | schematic |
+| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0599 | 0.0687 | 0.0729 | fC | calsource | schematic |
+| Mute, largest load current at a MUTE edge | 100 kOhm and 1 pF to VMID | at most 5 | 1.88 | 3.61 | 4.07 | nA | mute | schematic |
+
+The drawn gyrator alone:
+
+| Parameter | Conditions | Limit | Typical | Slow | Fast | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency of the drawn gyrator | 0.5 x the bias currents | at most 36 | 21.1 | 19.9 | 21.5 | kHz | gyrator | extracted |
+|  | 2 x the bias currents | at least 44 | 75.6 | 71.7 | 77.2 | kHz | gyrator | extracted |
+
+Figures that no row judges, from the same runs' logs:
+
+| Parameter | Conditions | Typical | Slow | Fast | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| ITUNE for 40 kHz |  | 99.4 | 105 | 97.2 | nA | response | extracted |
+| Q, code 00 | tuned to 40 kHz | 3.55 | 3.53 | 3.56 |  | response | extracted |
+| Q, code 01 | tuned to 40 kHz | 4.27 | 4.23 | 4.30 |  | response | extracted |
+| Q, code 11 | tuned to 40 kHz | 6.16 | 6.02 | 6.30 |  | response | extracted |
+| Q at twice the tuned ITUNE | default code | 4.81 | 4.78 | 4.88 |  | response | extracted |
+| Loop phase margin with 1 pF alone at X, worst |  | 44.7 | 43.2 | 46.8 | deg | loop | extracted ccii1 and ccii |
+| Largest output excursion after power-up | VDD from 0 V in 10 us | 400 | 369 | 386 | nA | startup | extracted |
+| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 443 | 654 | 297 | us | startup | extracted |
+| Trim scale at code 0 | ITUNE = 100 nA | 0.698 | 0.696 | 0.7 |  | trim | schematic |
+| Trim scale at code 127 | ITUNE = 100 nA | 1.39 | 1.38 | 1.40 |  | trim | schematic |
+| Trim code nearest a scale of 1 | ITUNE = 100 nA | 55.0 | 56.0 | 54.0 |  | trim | schematic |
+| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 221 | 297 | 479 | us | trim | schematic |
+| I_CAL | high range | 10.9 | 10.2 | 11.5 | nA | calsource | schematic |
+|  | low range | 2.81 | 2.64 | 2.99 | nA | calsource | schematic |
 <!-- results tables: end -->
 
-Runs outside CI, recorded in doc/ with the run that made them:
+The comparator's offset row (comparator_offset, at most 0.1 mV after auto-zero over 30 samples at each corner) is not met and stands in signoff/pending. In the same run the worst measured sample was 0.188 mV at typical, 0.196 mV at slow and 0.194 mV at fast, 36 of the 78 measured samples missed, and 12 samples had their threshold outside the bench's +-0.2 mV staircase. doc/design_notes.md records the attempts.
+
+Runs outside CI, recorded in doc/ with the run that made them. The first three were made before the self-tuning blocks, the half-unit conveyor references and the re-centred CCII3, and were not made again:
 - Q with 0.1 pF added on every inner node of every conveyor at ss, 0 C, 1.62 V with cap low (doc/q_margin.md, `make q-margin`, extracted): Q = 6.29 at the default code against 9.1 on the first cut, and every code's step decays (worst 0.067, code 11).
 - Every block's shortest bench at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, extracted; doc/crossings_schematic.md holds the run on the schematic before the conveyors were drawn).
 - 100 mismatch samples of f0 and Q at typical (doc/mismatch.md, `make mismatch`, extracted).
+- The model beside the transistors at every corner and at slow and 70 C (doc/model.md, `make model-table`).
 
 ![Current gain of every Q code, tuned to 40 kHz](doc/response.png)
 
-The plot comes from the response bench at typical on the extracted conveyors and gyrator (`make plots`).
+The plot comes from the response bench at typical on the extracted conveyors and gyrator (`make plots`, cells of commit b48383b).
 
 ![Floorplan of the gyrator](doc/layout.png)
 
@@ -51,7 +125,7 @@ The model (model/, doc/model.md) predicts the filter from simulations of its blo
 
 ### Linearity
 
-HD3 at the output is the sum of two nearly equal parts, CCII2's third-order current through the tank and CCII3's copied by Z3, so it can lie anywhere from about -77 to -93 dBc with their relative phase. The third design review found VREF's MOS resistor behind a rise of 13 dB at 70 C (-77.7 dBc at typical and 70 C against -91.2 dBc at 27 C, tone bench, commit 6bc04c9). The resistor's gate followed VMID through the replica's 12 MOhm, and the exponential turned that swing into harmonics of VREF. A 1 pF MIM from the gate to VREF (XCG in cells/bias.spice) holds the gate-to-source voltage at 40 kHz, and the same bench now gives -90.5 dBc at typical and 70 C (tone bench, `--at temp=70`). The hd3 row at fast is within 3 dB of typical in the tables above.
+HD3 at the output is the sum of two nearly equal parts, CCII2's third-order current through the tank and CCII3's copied by Z3, so it can lie anywhere from about -77 to -93 dBc with their relative phase. The third design review found VREF's MOS resistor behind a rise of 13 dB at 70 C (-77.7 dBc at typical and 70 C against -91.2 dBc at 27 C, tone bench, commit 6bc04c9). The resistor's gate followed VMID through the replica's 12 MOhm, and the exponential turned that swing into harmonics of VREF. A 1 pF MIM from the gate to VREF (XCG in cells/bias.spice) holds the gate-to-source voltage at 40 kHz, and the same bench now gives -91.8 dBc at typical and 70 C (tone bench, `--at temp=70`, cells of commit b48383b). The hd3 row at fast is within 3 dB of typical in the tables above.
 
 ### Enable and the self-tuning blocks
 

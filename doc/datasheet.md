@@ -1,11 +1,12 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.07 uA from 1.8 V at typical, reference and tuning currents included.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.01 uA from 1.8 V at typical, reference and tuning currents included, and 3.7 nA with EN low at the fast corner. The figures in this section come from `.ci/run` on commit b48383b, as the tables below.
 
-- Centre frequency set by one tuning current ITUNE, 21 to 76 kHz in the high range and 5.6 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
-- Q of 3.54 to 6.17 in four steps from two static pins, 4.74 at the default code (typical)
-- Passband current gain of -0.9 dB and HD3 of -91 dBc for a 5 nA peak tone at 40 kHz
-- Output noise of 0.31 nA rms from 32 to 48 kHz at the slow corner and 70 C
+- Centre frequency set by one tuning current ITUNE, through a 7-bit trim of 0.70 to 1.40, 21 to 75 kHz in the high range and 5.7 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
+- Q of 3.55 to 6.16 in four steps from two static pins, 4.74 at the default code (typical)
+- Passband current gain of -0.3 dB and HD3 of -89 dBc for a 5 nA peak tone at 40 kHz
+- Output noise of 0.33 nA rms from 32 to 48 kHz at the slow corner and 70 C
+- A cal source, an auto-zeroed comparator and mute switches for a loop that tunes the filter to the transmit clock; the tuner that runs them is not yet part of the IP
 - nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, every device in weak inversion
 
 ## Function
@@ -83,15 +84,86 @@ Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating condi
 In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias, trim, cal source, comparator, mute and C2 ran from their schematics. signoff labels these rows "on the schematic" because those blocks have no layout. Every run's cells file was checked with scripts/check_extracted.py. The Limit column gives the specification's limit for the rows of the specification, and the project's own limit for the rows of our own.
 
 <!-- results tables: begin -->
+Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit b48383b (.ci/run on a clean clone).
+
+Rows of the specification:
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 19.9 | 21.1 | 21.6 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 44 | 71.5 | 75.4 | 77.0 | kHz | tuning | extracted |
+|  | ITUNE = 100 nA, typical corner | 38 to 42 |  | 40.2 |  | kHz | centre | extracted |
+| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.26 | 5.66 | 5.79 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 11 | 19.9 | 21.1 | 21.5 | kHz | tuning | extracted |
+| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 |  | 0.022 |  |  | centre | extracted |
+| Q | tuned to 40 kHz | 3.5 to 7 | 4.68 | 4.74 | 4.80 |  | response | extracted |
+| Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.00459 | 0.00495 | 0.00525 |  | response | extracted |
+| Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -0.444 | -0.297 | -0.215 | dB | tone | extracted |
+| HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -91.3 | -89.3 | -89.3 | dBc | tone | extracted |
+| Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 |  | 0.329 |  | nA | noise | extracted |
+| Supply current | typical corner | at most 4.5 |  | 4.01 |  | uA | supply | extracted |
+| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.918 | 1.04 | 1.29 | % | supply_shift | extracted |
+| Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.7 | 90.7 | 90.9 | deg | loop | extracted ccii1 and ccii |
+| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 488 | 488 | 621 | us | startup | extracted |
+| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.563 | 0.902 | 1.19 | % | model | model and extracted |
+| Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.4 | 41.5 | 41.5 | dB | model | model |
+
+Rows of our own:
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 10.2 | 11.0 | 11.2 | kHz | tuning | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -2.22 | -1.89 | -1.73 | dB | tuning | extracted |
+| Step decay ratio, worst of the four Q codes | tuned to 40 kHz | at most 0.1 | 0.0154 | 0.0169 | 0.0185 |  | response | extracted |
+| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00172 | 0.00194 | 0.00241 |  | response | extracted |
+| Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 14.7 | 15.8 | 16.4 | mV | follow | extracted, each conveyor |
+| CCII1's Rz over its Rx | 40 kHz | at least 100 | 146 | 149 | 153 |  | rz | extracted ccii1 |
+| Supply current, tuned, worst Q code (stretch) | ITUNE tuned to 40 kHz | at most 4.5 | 4.28 | 4.28 | 4.40 | uA | supply_tuned | extracted |
+| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  | 3.71 |  | nA | off | extracted |
+| Capacitance added to T by the cal source and comparator | 40 kHz, CAL low or high | at most 0.2 | 0.0477 | 0.0493 | 0.05 | pF | tank_load | schematic |
+| Trim, smallest step | every code, in % of the scale | at least 0 | 0.347 | 0.353 | 0.357 | % | trim | schematic |
+|  | 30 samples, typical corner | at least 0 |  | 0.153 |  | % | trim | schematic |
+| Trim, largest step | every code, in % of the scale | at most 1 | 0.858 | 0.87 | 0.888 | % | trim | schematic |
+|  | 30 samples, typical corner | at most 1 |  | 0.898 |  | % | trim | schematic |
+| Trim, supply current | ITUNE = 100 nA, code 55, typical corner | at most 0.15 |  | 0.145 |  | uA | trim | schematic |
+| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | 0.00158 | 0.00158 | 0.00876 | % | calsource | schematic |
+| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0599 | 0.0599 | 0.0729 | fC | calsource | schematic |
+| Mute, largest load current at a MUTE edge | 100 kOhm and 1 pF to VMID | at most 5 | 1.88 | 1.88 | 4.07 | nA | mute | schematic |
+
+The drawn gyrator alone:
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency of the drawn gyrator | 0.5 x the bias currents | at most 36 | 19.9 | 21.1 | 21.5 | kHz | gyrator | extracted |
+|  | 2 x the bias currents | at least 44 | 71.7 | 75.6 | 77.2 | kHz | gyrator | extracted |
+
+Figures that no row judges, from the same runs' logs:
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| ITUNE for 40 kHz |  | 97.2 | 99.4 | 105 | nA | response | extracted |
+| Q, code 00 | tuned to 40 kHz | 3.53 | 3.55 | 3.56 |  | response | extracted |
+| Q, code 01 | tuned to 40 kHz | 4.23 | 4.27 | 4.30 |  | response | extracted |
+| Q, code 11 | tuned to 40 kHz | 6.02 | 6.16 | 6.30 |  | response | extracted |
+| Q at twice the tuned ITUNE | default code | 4.78 | 4.81 | 4.88 |  | response | extracted |
+| Loop phase margin with 1 pF alone at X, worst |  | 43.2 | 44.7 | 46.8 | deg | loop | extracted ccii1 and ccii |
+| Largest output excursion after power-up | VDD from 0 V in 10 us | 369 | 400 | 400 | nA | startup | extracted |
+| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 297 | 443 | 654 | us | startup | extracted |
+| Trim scale at code 0 | ITUNE = 100 nA | 0.696 | 0.698 | 0.7 |  | trim | schematic |
+| Trim scale at code 127 | ITUNE = 100 nA | 1.38 | 1.39 | 1.40 |  | trim | schematic |
+| Trim code nearest a scale of 1 | ITUNE = 100 nA | 54.0 | 55.0 | 56.0 |  | trim | schematic |
+| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 221 | 221 | 479 | us | trim | schematic |
+| I_CAL | high range | 10.2 | 10.9 | 11.5 | nA | calsource | schematic |
+|  | low range | 2.64 | 2.81 | 2.99 | nA | calsource | schematic |
 <!-- results tables: end -->
 
 The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there.
 
-The mid-rail sweep of Figure 4 gives the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted). The 100-sample run of `make mismatch` (Mismatch, 100 samples at typical) gives a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code (centre and response benches, typical, extracted).
+On commit 685c924, before the self-tuning blocks, the mid-rail sweep of Figure 4 gave the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted), and the 100-sample run of `make mismatch` gave a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code. Neither was run again; the 30-sample row above gives 0.022 on commit b48383b.
 
 ## Typical performance curves
 
-Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in each caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit 685c924, with uncommitted changes to documents and tests only, whose cells are those of commit 09bb5fe, in about 15 minutes on two cores.
+Figures 1 to 8 are written by scripts/plot_datasheet.py from `make datasheet-plots`, which runs the benches named in each caption through `signoff sim` (sim/datasheet.toml adds the datasheet's own benches to signoff/bandpass.toml). Each PNG names its generator and runs in a text chunk. The runs were made on commit 685c924, with uncommitted changes to documents and tests only, whose cells are those of commit 09bb5fe, in about 15 minutes on two cores. They predate the self-tuning blocks, the half-unit conveyor references and the re-centred CCII3, and were not made again; the tables above hold the present figures.
 
 ![Current gain of every Q code in both ranges](gain.png)
 
@@ -133,20 +205,20 @@ Figure 9. Floorplan of the drawn gyrator: CCII1 (left, mirrored), CCII2 (right) 
 
 ### Q against range and tuning
 
-The conveyor poles and the centre frequency both scale with the conveyor currents, so the excess phase of the gyrator loop stays nearly constant over tuning and range. The 10 MOhm of the source does not scale, so its share of the tank's loss grows as the conveyor currents fall, and Q falls in the low range and at low ITUNE (Figure 3). At the default code Q runs from 4.50 to 4.84 over the high range and from 3.74 to 4.63 over the low range, across the three corners. A source of lower resistance lowers Q further.
+The conveyor poles and the centre frequency both scale with the conveyor currents, so the excess phase of the gyrator loop stays nearly constant over tuning and range. The 10 MOhm of the source does not scale, so its share of the tank's loss grows as the conveyor currents fall, and Q falls in the low range and at low ITUNE (Figure 3). At the default code Q ran from 4.50 to 4.84 over the high range and from 3.74 to 4.63 over the low range, across the three corners (Figure 3, commit 685c924). A source of lower resistance lowers Q further.
 
 ### Mid-rail source resistance
 
-The mid-rail's source resistance adds to Rx2 and is part of L. At typical the centre frequency is 41.72 kHz from a stiff mid-rail (1 Ohm), 40.31 kHz through the nominal 10 kOhm and 39.01 kHz through 20 kOhm, so it falls by about 0.34% for each kOhm (Figure 4). The tuning rows were run at 10 kOhm.
+The mid-rail's source resistance adds to Rx2 and is part of L. At typical the centre frequency was 41.72 kHz from a stiff mid-rail (1 Ohm), 40.31 kHz through the nominal 10 kOhm and 39.01 kHz through 20 kOhm, so it falls by about 0.34% for each kOhm (Figure 4, commit 685c924). The tuning rows were run at 10 kOhm.
 
 ### Tuning law
 
-The centre frequency is not quite proportional to ITUNE. At typical it is 0.52 and 1.88 times its nominal value at 0.5 and 2 times ITUNE (Figure 2). On the first cut the mid-rail resistance above was the largest cause, ahead of the onset of moderate inversion in CCII2's pair and drain-voltage errors in the mirrors that set the conveyor currents.
+The centre frequency is not quite proportional to ITUNE. At typical it is 0.53 and 1.87 times its nominal value at 0.5 and 2 times ITUNE (tuning rows above). On the first cut the mid-rail resistance above was the largest cause, ahead of the onset of moderate inversion in CCII2's pair and drain-voltage errors in the mirrors that set the conveyor currents.
 
 ### Linearity
 
-With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, against an HD3 of -79 to -92 dBc, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB. The model reaches 1% THD at 47 to 51 nA peak at nominal ITUNE (model bench, doc/model.md), below the transistors' 66 nA tuned to 40 kHz. That difference was not broken down.
+With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB. The model reaches 1% THD at 47 to 51 nA peak at nominal ITUNE (model bench, doc/model.md), below the transistors' 66 nA tuned to 40 kHz. That difference was not broken down. The figures in this paragraph come from the runs of Figure 6 on commit 685c924, before the self-tuning blocks. On commit b48383b the tone bench gives HD3 of -89.3, -90.4 and -91.3 dBc at typical, slow and fast (tables above), after the VREF resistor's gate was tied to VREF by a capacitor; before that change HD3 at fast was 12 dB above typical.
 
-### Power-up
+### Power-up and enable
 
-After VDD and the logic pins ramp from 0 V in 10 us, OUT carries a transient of up to 521 nA (slow) while the gyrator loop finds its operating point, and it is within 1 nA of its final value after at most 446 us. The receiver should ignore OUT for the first millisecond after power-up.
+After VDD, EN and the logic pins ramp from 0 V in 10 us, the trim's reference charges with the help of start-up boosts and the gyrator loop finds its operating point. OUT carries a transient of up to 400 nA (typical), and the start-up row and the output settling figures above give the times, within 621 us at every corner. The receiver should ignore OUT for the first millisecond after power-up. With EN low the ITUNE and IREF pins are opened and every analog current stops, so the references' sources carry nothing; the filter then draws 3.7 nA at the fast corner (off bench, with pfet-mirror sources for ITUNE and IREF).

@@ -27,7 +27,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
   2. XMBL as one finger of XMBP (half a unit into XMBN, unchanged) and the tail as eight fingers instead of four, so every ratio stays between identical fingers. 4.07 uA and 39.73 kHz. supply_tuned gave 4.41, 4.53 and 4.43 uA at typical, slow and fast. Kept.
   3. The IB diode XMBP as one finger (half a unit), with the bias block's tuning reference doubled to eight fingers (and the low-range copies to 24), so every bias leg and its cascode carry half their current at the same gate voltage. 3.95 uA and 39.75 kHz. Kept.
 
-  The trim adds 0.145 uA of its own (trim bench). A programmable reference diode in place of its current DAC would cost no supply current; it was not tried.
+  With CCII3 re-centred (below) `.ci/run` on commit b48383b gave 4.01 uA on the supply row and 4.28, 4.40 and 4.31 uA on supply_tuned at typical, slow and fast, so the stretch row is met. The trim adds 0.145 uA of its own (trim bench). A programmable reference diode in place of its current DAC would cost no supply current; it was not tried.
 - **Tail switch without headroom at the slow corner.** A pfet switch referenced below VMID would need more than the 0.72 V left at 1.62 V. The tail is now an nfet sink under the N pair, and an nfet diverter on the N sources, gated at an internal reference 0.3 V below mid-rail at typical, sends it to the P pair through a pfet mirror only at low common mode.
 - **N pair stops following near VDD.** With diode loads the N-pair drains sit 0.8 to 0.95 V below VDD. The pair is folded onto pfet sources about 0.15 V below VDD, with pfet cascodes into the summing diodes. The follow bench then showed 18 to 29 mV of worst Y-to-X error from 0.1 V to VDD - 0.1 V at the three corners (bias block stand-in).
 
@@ -42,7 +42,7 @@ Each design failure met on the way, with its cause and the fix. Figures name the
 - **VREF corner at 3.4 kHz** with 28 um plates. Now three 26 um plates, 3.97 kHz at typical.
 - **pfet replica for the VREF resistor rejected**: at 3 nA its |VGS| of 0.73 to 0.87 V would put its gate near VSS. The nfet replica at W/L 20 sits at 1.42 V at the slow corner and leaves 0.2 V across its pfet source.
 
-- **HD3 13 dB worse at 70 C** (design review R17). The tone bench gave -77.7 dBc at typical and 70 C against -91.2 dBc at 27 C (`signoff sim signoff/bandpass.toml tone --corner typical --at temp=70`, commit 6bc04c9). A tone run that also recorded VMID, VREF and the resistor's gate (RGATE) at the same tuned ITUNE showed VREF's third harmonic at 250 nV against 34 nV at 27 C, and RGATE's at 5.2 uV: the replica drives RGATE through 12 MOhm, so the gate follows VMID's 0.2 mV swing with a lag and the exponential turns that into harmonics. A 1 pF MIM from RGATE to VMID gave -76.2 dBc, one to VSS -75.7 dBc, and one to VREF -91.5 dBc with VREF's third harmonic back at 37 nV. XCG (1 pF, RGATE to VREF) is kept. With every block in place the tone bench gives -90.5 dBc at typical and 70 C, -88.0 dBc at typical and -89.5 dBc at fast (schematic bias, extracted conveyors).
+- **HD3 13 dB worse at 70 C** (design review R17). The tone bench gave -77.7 dBc at typical and 70 C against -91.2 dBc at 27 C (`signoff sim signoff/bandpass.toml tone --corner typical --at temp=70`, commit 6bc04c9). A tone run that also recorded VMID, VREF and the resistor's gate (RGATE) at the same tuned ITUNE showed VREF's third harmonic at 250 nV against 34 nV at 27 C, and RGATE's at 5.2 uV: the replica drives RGATE through 12 MOhm, so the gate follows VMID's 0.2 mV swing with a lag and the exponential turns that into harmonics. A 1 pF MIM from RGATE to VMID gave -76.2 dBc, one to VSS -75.7 dBc, and one to VREF -91.5 dBc with VREF's third harmonic back at 37 nV. XCG (1 pF, RGATE to VREF) is kept. With every block in place and CCII3 re-centred the tone bench gives -91.8 dBc at typical and 70 C (cells of commit b48383b), and `.ci/run` on that commit -89.3, -90.4 and -91.3 dBc at typical, slow and fast (schematic bias, extracted conveyors).
 - **Enable.** EN opens the IREF pin with a series nfet and clamps the ITUNE line, the cascode gates and the replica's pfet gate to their off rails. The trim opens the ITUNE pin. With EN low the off bench gave 24 nA at fast, of which 21 nA came from the mute's minimum-length logic. Those devices are now l = 0.5, which gives 2.8 nA.
 
 ## Layout
