@@ -13,7 +13,7 @@ XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 * ENABLE
 * With EN low the trim sources nothing and the IREF pin is opened, so every leg below stops.
 * The clamps park the mirror and cascode gates at their off rails, so no node drifts into conduction.
-XMOT ITUNE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, long for low leakage while on
+XMOT ITUNE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, long for low leakage while off
 XMOV VCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
 XMOP PCAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
 XMOB PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp
@@ -121,7 +121,7 @@ XMRR RGATE RGATE VMID VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80
 * XCG holds XMRES's gate to its quiet end at 40 kHz. Left to the replica, the gate follows VMID
 * through 12 Mohm, and the exponential turns that swing into VREF harmonics, 13 dB of HD3 at 70 C.
 XMRES VMID RGATE VREF VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica copy, UT/I is about 8 Mohm
-XCG RGATE VREF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, some ten times the gate's capacitance to VSS
+XCG RGATE VREF sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF; 1 pF to VMID or to VSS made HD3 worse
 XC1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ three plates give about 4.1 pF for a 4 kHz corner
 XC2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ see XC1
 XC3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ see XC1

@@ -28,7 +28,7 @@ def instance_of(body, subckt):
 def port_map(body, nets):
     ports = subckt_ports(body)
     if len(ports) != len(nets):
-        raise ModelError("%s has %d ports, its instance %d nets" % (ports and body[0].split()[1], len(ports), len(nets)))
+        raise ModelError("%s has %d ports, its instance %d nets" % (body[0].split()[1], len(ports), len(nets)))
     return dict(zip(ports, nets))
 
 
