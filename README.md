@@ -1,6 +1,6 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws under 4 uA from 1.8 V at typical (supply bench, extracted conveyors). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, scaled by a 7-bit trim, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.0 uA from 1.8 V at typical (supply row in the tables below). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, scaled by a 7-bit trim, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
 
 The filter carries the analog half of a loop that tunes it to the sensor's transmit clock: the trim, a cal source that drives the tank with a three-level current, a clocked comparator auto-zeroed on the tank at rest, and mute switches on the output. EN turns every analog current off. The logic that runs them (the tuner) is not written yet, so the benches hold these pins static in normal operation: enabled, unmuted, calibration off and the trim at code 55, whose scale is nearest 1.
 
