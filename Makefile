@@ -8,9 +8,12 @@ SETUP := build/setup.stamp
 CROSSINGS := ss_cold_caplow ss_hot_caphigh ff_hot_lowv ff_cold_caphigh sf_lowv fs_lowv
 CROSSING_BENCHES := follow rz centre response
 MISMATCH_SAMPLES := 100
+comma := ,
+empty :=
+space := $(empty) $(empty)
 SOURCE = commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
-.PHONY: all setup layout layout-png bench test tables rx-sweep q-margin plots datasheet-plots crossings mismatch model-table clean
+.PHONY: all setup layout layout-png bench test tables rx-sweep q-margin plots datasheet-plots crossings mismatch model-table lock-record lock-plot clean
 
 all: $(SETUP)
 	@for bench in $(MAIN_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
@@ -131,6 +134,26 @@ mismatch: $(SETUP)
 		--out build/mismatch/run > build/mismatch/signoff.out 2>&1
 	$(PYTHON) scripts/gather_runs.py mismatch build/mismatch --samples $(MISMATCH_SAMPLES) \
 		--source "$(SOURCE)" -o doc/mismatch.md
+
+# WHOLE-LOOP RECORD
+# The high range at the six crossings, the low range at the worst one, the outer Q codes and CLK
+# for 36 and 44 kHz. The record lists a run that gave no figures, and the target then fails.
+LOCK_RECORD := build/lock_record
+lock-record: $(SETUP) layout
+	rm -rf $(LOCK_RECORD)
+	-signoff sim sim/lock_record.toml lock_high --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 6 \
+		--out $(LOCK_RECORD)/crossings > $(LOCK_RECORD).crossings.out 2>&1
+	-signoff sim sim/lock_record.toml lock_low --corner ss_cold_caplow --samples 0 -j 1 \
+		--out $(LOCK_RECORD)/low > $(LOCK_RECORD).low.out 2>&1
+	-signoff sim sim/lock_record.toml lock_q00 lock_q11 lock_36k lock_44k --corner typical --samples 0 -j 4 \
+		--out $(LOCK_RECORD)/typical > $(LOCK_RECORD).typical.out 2>&1
+	$(PYTHON) scripts/lock_record.py $(LOCK_RECORD) --source "$(SOURCE)" -o doc/lock_record.md
+
+# WHOLE-LOOP PLOT
+lock-plot: $(SETUP) layout
+	signoff sim $(CONFIG) lock_high --corner typical --samples 0 -j 1 --out build/lock_plot
+	$(PYTHON) scripts/plot_lock.py build/lock_plot/spec/lock_high/typical/lock_wave.data doc/lock.png \
+		--note "lock_high at typical (make lock-plot) on $(SOURCE)"
 
 # MODEL TABLE
 MODEL_RUNS := build/model_table

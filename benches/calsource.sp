@@ -1,7 +1,7 @@
 * Cal source: three-level drive into the tank node
 .include ../cells/calsource.spice
 
-.param ical_ref=11n period=25u edge=10n rtank=1 ctank=1a
+.param ical_ref=5.5n period=25u edge=10n rtank=1 ctank=1a
 .param cal_on=1 drvp_on=0 drvn_on=0 drive=1
 
 * SUPPLY AND MID-RAIL
@@ -177,7 +177,7 @@ repeat 2
   * LOW RANGE NEXT
   set low_range = 1
   set drive_period = 100e-6
-  alterparam ical_ref=2.75n
+  alterparam ical_ref=1.4n
   alterparam period=100u
 end
 
@@ -188,7 +188,7 @@ end
 alterparam cal_on=0
 alterparam drvp_on=1
 alterparam drive=0
-foreach reference 2.75n 11n
+foreach reference 1.4n 5.5n
   alterparam ical_ref=$reference
   reset
   tran 2u 10m
@@ -199,15 +199,15 @@ foreach reference 2.75n 11n
   let settle_us = 1e6*(settle_time - 10e-6)
   set settle_{$reference} = $&settle_us
 end
-echo cal_settle_lo_us = $settle_2.75n
-echo cal_settle_us = $settle_11n
+echo cal_settle_lo_us = $settle_1.4n
+echo cal_settle_us = $settle_5.5n
 alterparam cal_on=1
 alterparam drvp_on=0
 alterparam drive=1
 
 * SWING ON A TANK LOAD
 * 50 pF with 300 kOhm to the mid-rail. The run lasts eight periods so the RC has settled.
-alterparam ical_ref=11n
+alterparam ical_ref=5.5n
 alterparam period=25u
 alterparam rtank=300k
 alterparam ctank=50p

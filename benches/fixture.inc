@@ -7,7 +7,7 @@ RSOURCE IN VMID 10meg
 CSOURCE IN 0 2p
 
 * FILTER AND LOAD
-XDUT VDD 0 VMID IREF ITUNE RANGE Q1 Q0 EN MUTE CAL DRVP DRVN AZ STROBE DECISION T6 T5 T4 T3 T2 T1 T0 IN OUT bandpass
+XDUT VDD 0 VMID IREF ITUNE RANGE Q1 Q0 EN MUTE CAL DRVP DRVN AZ STROBE DECISION T6 T5 T4 T3 T2 T1 T0 HALF IN OUT bandpass
 VOUT OUT OUTLOAD 0
 RLOAD OUTLOAD VMID 100k
 CLOAD OUTLOAD VMID 1p

@@ -4,7 +4,7 @@
 * Enabled, unmuted, calibration off, trim at the code whose scale is nearest 1. EN starts at its
 * level, so a transient starts from the enabled operating point; a power-up bench sets en_start=0.
 .param range_level={vdd} q1_level={vdd} q0_level=0 logic_edge=1u
-.param en_level={vdd} en_start={en_level} mute_level=0 cal_level=0 drvp_level=0 drvn_level=0 az_level=0 strobe_level=0
+.param en_level={vdd} en_start={en_level} mute_level=0 cal_level=0 drvp_level=0 drvn_level=0 az_level=0 strobe_level=0 half_level=0
 .param trim_code=55
 
 * STATIC PINS
@@ -30,6 +30,8 @@ VAZ AZDRV 0 dc {az_level} pwl(0 0 {logic_edge} {az_level})
 RAZ AZDRV AZ 1k
 VSTROBE STROBEDRV 0 dc {strobe_level} pwl(0 0 {logic_edge} {strobe_level})
 RSTROBE STROBEDRV STROBE 1k
+VHALF HALFDRV 0 dc {half_level} pwl(0 0 {logic_edge} {half_level})
+RHALF HALFDRV HALF 1k
 
 * TRIM CODE, T6 THE MSB
 .param t6_level={vdd*(floor(trim_code/64)-2*floor(trim_code/128))}

@@ -35,8 +35,11 @@ RT0 T0DRV T0 1k
 * The sweeps hold EN high; the transients raise it at 10 us with a 1 us edge.
 VEN ENDRV 0 dc {vdd} pwl(0 0 10u 0 11u {vdd})
 REN ENDRV EN 1k
+* HALF is low, with the half step on, except in the half-step sweep.
+VHALF HALFDRV 0 0
+RHALF HALFDRV HALF 1k
 
-XDUT VDDTRIM 0 EN IIN IOUT T6 T5 T4 T3 T2 T1 T0 trim
+XDUT VDDTRIM 0 EN IIN IOUT T6 T5 T4 T3 T2 T1 T0 HALF trim
 
 * TUNING REFERENCE DIODE
 * The load copies bias's ITUNE diode, with the low range copies behind their switch.
@@ -88,6 +91,20 @@ meas dc unity_scale find scale at=$&unity_code
 meas dc idd_unity find i(vtrim) at=$&unity_code
 let idd_added_ua = idd_unity*1e6
 print unity_code unity_scale idd_added_ua
+
+* HALF STEP
+* What HALF takes away at each code, in mean steps of the law.
+let released = scale
+let mean_step = (scale[127]-scale[0])/127
+let supply = @vdd[dc]
+alter VHALF dc = $&supply
+dc VCODE 0 127 1
+let half_steps = (dc1.released - i(vout)/100n)/dc1.mean_step
+let half_min_steps = vecmin(half_steps)
+let half_max_steps = vecmax(half_steps)
+print half_min_steps half_max_steps
+alter VHALF dc = 0
+setplot dc1
 
 * LOW RANGE AT THE UNITY CODE
 alter VCODE dc = $&unity_code

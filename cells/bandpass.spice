@@ -1,5 +1,5 @@
-.subckt bandpass VDD VSS VMID IREF ITUNE RANGE Q1 Q0 EN MUTE CAL DRVP DRVN AZ STROBE DECISION T6 T5 T4 T3 T2 T1 T0 IN OUT
-XTRIM VDD VSS EN ITUNE ITRIM T6 T5 T4 T3 T2 T1 T0 trim
+.subckt bandpass VDD VSS VMID IREF ITUNE RANGE Q1 Q0 EN MUTE CAL DRVP DRVN AZ STROBE DECISION T6 T5 T4 T3 T2 T1 T0 HALF IN OUT
+XTRIM VDD VSS EN ITUNE ITRIM T6 T5 T4 T3 T2 T1 T0 HALF trim
 XBIAS VDD VSS VMID IREF ITRIM RANGE Q1 Q0 EN IB1 IB2 IB3 ICAL ICMP VREF bias
 XGYRATOR VDD VSS VMID VREF IN IB1 IB2 gyrator
 XCCII3 VDD VSS VREF IN Z3 IB3 ccii

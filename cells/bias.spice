@@ -105,8 +105,8 @@ XMC1BB Q1BOTB ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 
 * CAL SOURCE AND COMPARATOR LEGS
 * The calsource and the comparator open these drains while CAL is low.
-XMKC ICAL VCAS KCBOT VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ cascode, same W/L as its bottom
-XMKB KCBOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=4 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 7.2 units, IB2/5, so I_CAL follows ITUNE, the trim and RANGE
+XMKC ICAL VCAS KCBOT VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ cascode, same W/L as its bottom
+XMKB KCBOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 3.6 units, IB2/10, so I_CAL follows ITUNE, the trim and RANGE; IB2/5 compressed the tank and moved the lock by 0.8%
 XMCM ICMP IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1/10 of XMI, the comparator's 10 nA, fixed while ITUNE tunes
 
 * REPLICA BIAS FROM IREF

@@ -8,7 +8,7 @@ def mos(name, d, g, s, b, kind, w, l, note=""):
     return line + (f" $ {note}" if note else "")
 
 out = ["* Written by cells/trim.py, which types out the regular finger lists; edit the script, not this file.",
-       ".subckt trim VDD VSS EN IIN IOUT T6 T5 T4 T3 T2 T1 T0", ""]
+       ".subckt trim VDD VSS EN IIN IOUT T6 T5 T4 T3 T2 T1 T0 HALF", ""]
 
 def inverter(prefix, inp, outp, note):
     return [mos(f"{prefix}P", outp, inp, "VDD", "VDD", "p", 0.42, 0.5, note),
@@ -20,6 +20,8 @@ out += inverter("XMENH", "ENB", "ENH", "static pin, small and low leakage")
 for k in range(6, -1, -1):
     out += inverter(f"XMT{k}B", f"T{k}", f"T{k}B", "static pin, small and low leakage")
     out += inverter(f"XMT{k}H", f"T{k}B", f"T{k}H", "static pin, small and low leakage")
+out += inverter("XMHB", "HALF", "HALFB", "static during each step, small and low leakage")
+out += inverter("XMHH", "HALFB", "HALFH", "static during each step, small and low leakage")
 out.append("")
 
 out.append("* INPUT SWITCH")
@@ -77,12 +79,18 @@ for k in range(1, 7):
         else:
             note = f"bit {k} finger {j} of {n}"
         out.append(mos(f"XMD{k}_{j}", f"B{k}BOT", "REFGATE", "VSS", "VSS", "n", 2, 20, note))
+out.append("* The half step is on at every code and is steered away during a search, so that the search")
+out.append("* ends on the code nearest its target rather than the one below.")
+out.append(mos("XMDHA", "BHBOT", "REFGATE", "BHMID", "VSS", "n", 1, 20, "half step, a stack of two half B fingers"))
+out.append(mos("XMDHB", "BHMID", "REFGATE", "VSS", "VSS", "n", 1, 20, "see XMDHA"))
 out.append("")
 
 out.append("* STEERING")
 for k in range(6, -1, -1):
     out.append(mos(f"XMS{k}O", "DACBOT", f"T{k}H", f"B{k}BOT", "VSS", "n", 1, 0.5, "switch, no drop at 9 nA" if k == 6 else "see XMS6O"))
     out.append(mos(f"XMS{k}D", "DUMP", f"T{k}B", f"B{k}BOT", "VSS", "n", 1, 0.5, "switch, alike to XMS6O" if k == 6 else "see XMS6D"))
+out.append(mos("XMSHO", "DACBOT", "HALFB", "BHBOT", "VSS", "n", 1, 0.5, "see XMS6O"))
+out.append(mos("XMSHD", "DUMP", "HALFH", "BHBOT", "VSS", "n", 1, 0.5, "see XMS6D"))
 out.append("* Both cascodes are sized for half the code current. Away from mid-code the two drains part by")
 out.append("* up to about 0.2 V, which bends the law smoothly but moves no single step.")
 out.append(mos("XMDC", "OUTGATE", "REFTOP", "DACBOT", "VSS", "n", 4, 2, "cascode, W/L of XMRT times 64/24"))
@@ -167,10 +175,12 @@ out.append("* WIRE LOADS (estimate, delete once drawn)")
 loads = [("ENB", 5), ("ENH", 5)]
 for k in range(6, -1, -1):
     loads += [(f"T{k}B", 2), (f"T{k}H", 2)]
+loads += [("HALFB", 2), ("HALFH", 2)]
 loads += [("INTOP", 10), ("INGATE", 40), ("FIXBOT", 5), ("COPYBOT", 2), ("COPYGATE", 10),
           ("REFTOP", 5), ("REFGATE", 40), ("B0MID", 2)]
 for k in range(6, -1, -1):
     loads.append((f"B{k}BOT", max(2, 2 ** k // 4 * 2) if k > 0 else 2))
+loads += [("BHBOT", 2), ("BHMID", 1)]
 loads += [("DACBOT", 20), ("DUMP", 20), ("OUTGATE", 30)]
 loads += [("RSENSE", 3), ("BOOSTG", 3), ("BLEED1", 1), ("BLEED2", 1), ("BLEED3", 1),
           ("CSENSE", 3), ("CBOOST", 3), ("OSENSE", 3), ("OBOOST", 3)]

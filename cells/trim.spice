@@ -1,5 +1,5 @@
 * Written by cells/trim.py, which types out the regular finger lists; edit the script, not this file.
-.subckt trim VDD VSS EN IIN IOUT T6 T5 T4 T3 T2 T1 T0
+.subckt trim VDD VSS EN IIN IOUT T6 T5 T4 T3 T2 T1 T0 HALF
 
 * LOGIC DECODE
 XMENBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
@@ -34,6 +34,10 @@ XMT0BP T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMT0BN T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
 XMT0HP T0H T0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
 XMT0HN T0H T0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, small and low leakage
+XMHBP HALFB HALF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during each step, small and low leakage
+XMHBN HALFB HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during each step, small and low leakage
+XMHHP HALFH HALFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during each step, small and low leakage
+XMHHN HALFH HALFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during each step, small and low leakage
 
 * INPUT SWITCH
 * The pfet carries the pin at slow and low supply, where INTOP sits near 1.05 V.
@@ -172,6 +176,10 @@ XMD6_29 B6BOT REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 p
 XMD6_30 B6BOT REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 6 finger 30 of 32
 XMD6_31 B6BOT REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 6 finger 31 of 32
 XMD6_32 B6BOT REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 6 finger 32 of 32
+* The half step is on at every code and is steered away during a search, so that the search
+* ends on the code nearest its target rather than the one below.
+XMDHA BHBOT REFGATE BHMID VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half step, a stack of two half B fingers
+XMDHB BHMID REFGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMDHA
 
 * STEERING
 XMS6O DACBOT T6H B6BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no drop at 9 nA
@@ -188,6 +196,8 @@ XMS1O DACBOT T1H B1BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMS1D DUMP T1B B1BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMS6D
 XMS0O DACBOT T0H B0BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMS6O
 XMS0D DUMP T0B B0BOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMS6D
+XMSHO DACBOT HALFB BHBOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMS6O
+XMSHD DUMP HALFH BHBOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMS6D
 * Both cascodes are sized for half the code current. Away from mid-code the two drains part by
 * up to about 0.2 V, which bends the law smoothly but moves no single step.
 XMDC OUTGATE REFTOP DACBOT VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, W/L of XMRT times 64/24
@@ -324,6 +334,8 @@ CWT1B T1B VSS 2f
 CWT1H T1H VSS 2f
 CWT0B T0B VSS 2f
 CWT0H T0H VSS 2f
+CWHALFB HALFB VSS 2f
+CWHALFH HALFH VSS 2f
 CWINTOP INTOP VSS 10f
 CWINGATE INGATE VSS 40f
 CWFIXBOT FIXBOT VSS 5f
@@ -339,6 +351,8 @@ CWB3BOT B3BOT VSS 4f
 CWB2BOT B2BOT VSS 2f
 CWB1BOT B1BOT VSS 2f
 CWB0BOT B0BOT VSS 2f
+CWBHBOT BHBOT VSS 2f
+CWBHMID BHMID VSS 1f
 CWDACBOT DACBOT VSS 20f
 CWDUMP DUMP VSS 20f
 CWOUTGATE OUTGATE VSS 30f

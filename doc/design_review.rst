@@ -148,7 +148,7 @@ The third review read the first transistor cut and the revised plan for layout a
 Fourth review
 -------------
 
-The fourth review read the drawn filter and the plan for self-tuning and quiet enable. R18 and R21 to R26 concern the tuner and the whole loop, which come with the tuner's logic; until then they stand in ``signoff/pending``.
+The fourth review read the drawn filter and the plan for self-tuning and quiet enable. R18 and R21 to R26 concern the tuner and the whole loop, and are covered by the tuner's testbench and the whole-loop bench (benches/lock.py), which runs the extracted filter with every analog block as transistors and the tuner's RTL through d_cosim at each corner in both ranges.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
    * - R18
      - The low range starts in 1.17 to 1.28 ms, over the 1 ms of the start-up row.
      - serious
-     - The tuner starts the bias in the high range and drops to the low range under MUTE.
-     - pending: the low range's start-up row comes with the tuner
+     - The tuner starts the bias in the high range (BIAS_RANGE) for 4 drive periods of its settling count and drops to the low range under MUTE, which falls 4 periods later.
+     - lo_startup at every corner (the start-up bench in the low range with the tuner through d_cosim); its figure is MUTE's fall at 871 us, after A and IN have settled
    * - R19
      - Tuned to 40 kHz on slow silicon the supply passes 4.5 uA, and Q code 00 draws 4.38 uA at typical.
      - serious
@@ -182,30 +182,30 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
    * - R21
      - At I_CAL = 50 nA the gyrator compresses and the lock lands 4.2 to 7.5% high.
      - serious
-     - I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/5 at half-unit IB), about 11 nA at typical, so it follows RANGE, ITUNE and the trim. The comparator is auto-zeroed.
-     - calsource bench (I_CAL and its imbalance in both ranges); comparator_offset, which is not met and stands in signoff/pending. Pending: the lock at I_CAL and 2 I_CAL comes with the whole-loop bench
+     - I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/10 at half-unit IB), about 5.7 nA at typical, so it follows RANGE, ITUNE and the trim. At IB2/5 the tank compressed and the detector's zero moved by 0.8% when I_CAL was doubled (doc/design_notes.md). The comparator is auto-zeroed.
+     - cal_shift (locks at I_CAL and 2 I_CAL, typical); lock_error_high and lock_error_low at every corner; calsource bench; comparator_offset, which is not met and stands in signoff/pending; the crossings and Q codes in doc/lock_record.md
    * - R22
      - The successive approximation truncates, up to a whole step low.
      - serious
-     - Round to the nearest code with an odd vote count.
-     - pending: the tuner's testbench
+     - HALF takes half a trim step away during the search (XMDHA and XMDHB in the trim) and is released at its end; 15 decisions vote on each bit.
+     - tuner_failures (the testbench checks the reached code against the nearest code over a sweep of start offsets in both ranges); trim_half_min and trim_half_max; lock_error rows
    * - R23
      - One code does not serve both ranges.
      - serious
      - One code for each range, RANGE synchronised, DONE low for a range not calibrated.
-     - pending: the whole-loop bench
+     - range_switch_high and range_switch_low at every corner (DONE falls in the other range and returns with the code kept); tuner_failures
    * - R24
      - The low range's timing rows fail by construction at fixed waits in time.
      - serious
      - Every wait counted in CLK cycles.
-     - pending: the whole-loop bench's lock time in each range
+     - lock_time_high and lock_time_low at every corner, at most 200 drive periods
    * - R25
      - START with EN auto-zeroes a tank still starting.
      - serious
-     - START held pending until the EN count expires; the auto-zero has its own count.
-     - pending: the whole-loop bench
+     - START held pending until the EN count expires; the auto-zero has its own count of 12 periods, which also covers the decay of the comparator's kick when CAL rises.
+     - the whole-loop bench raises EN and START together in every run; tuner_failures (START during the count, during the auto-zero and during a search)
    * - R26
      - The drive's 5th and 7th harmonics bias the lock by 0.12 to 0.21%.
      - minor
-     - Budgeted and stated.
-     - pending: the lock error rows
+     - Budgeted and stated (doc/datasheet.md, enable and calibration timing).
+     - lock_error rows, which include them

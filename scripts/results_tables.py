@@ -53,6 +53,27 @@ OWN_ROWS = [
     ("cal_imbalance", "Cal source, +I_CAL against -I_CAL", "high range", "calsource", "schematic"),
     ("cal_charge", "Cal source, charge into T at one edge", "high range, worst edge", "calsource", "schematic"),
     ("mute_out_peak", "Mute, largest load current at a MUTE edge", "100 kOhm and 1 pF to VMID", "mute", "schematic"),
+    ("trim_half_min", "Trim, half step taken away by HALF, least", "every code, in mean steps", "trim", "schematic"),
+    ("trim_half_max", "Trim, half step taken away by HALF, largest", "every code, in mean steps", "trim", "schematic"),
+    ("lock_error_high", "Lock error, high range", "CLK = 480 kHz, f0 by AC at the locked code", "lock_high", "extracted"),
+    ("lock_error_low", "Lock error, low range", "CLK = 120 kHz, f0 by AC at the locked code", "lock_low", "extracted"),
+    ("lock_time_high", "Lock time, high range", "EN and START together, to DONE", "lock_high", "extracted"),
+    ("lock_time_low", "Lock time, low range", "EN and START together, to DONE", "lock_low", "extracted"),
+    ("lock_out_high", "OUT excursion during enable and calibration, high range", "load resistor current, EN to MUTE's release", "lock_high", "extracted"),
+    ("lock_out_low", "OUT excursion during enable and calibration, low range", "load resistor current, EN to MUTE's release", "lock_low", "extracted"),
+    ("range_switch_high", "RANGE away and back after a high-range lock", "1: DONE low away, back with the code kept", "lock_high", "extracted"),
+    ("range_switch_low", "RANGE away and back after a low-range lock", "1: DONE low away, back with the code kept", "lock_low", "extracted"),
+    ("cal_shift", "Locked f0 at 2 I_CAL against I_CAL", "high range, typical corner", "lock_cal", "extracted"),
+    ("lo_startup", "Start-up settling, low range, with the tuner", "VDD from 0 V in 10 us, CLK = 120 kHz", "lo_startup", "extracted"),
+    ("tuner_failures", "Tuner testbench, failed checks", "Icarus, model of the filter's phase", "tuner_tb", "RTL"),
+    ("tuner_unknowns", "Tuner reset test, unknown outputs", "Icarus, CLK running and stopped", "tuner_reset", "RTL"),
+    ("tuner_setup_slow", "Tuner, setup slack", "routed, slow Liberty, 100 ns clock, 5% derate", "tuner_flow", "routed"),
+    ("tuner_hold_slow", "Tuner, hold slack", "routed, slow Liberty", "tuner_flow", "routed"),
+    ("tuner_setup_fast", "Tuner, setup slack", "routed, fast Liberty, 100 ns clock, 5% derate", "tuner_flow", "routed"),
+    ("tuner_hold_fast", "Tuner, hold slack", "routed, fast Liberty", "tuner_flow", "routed"),
+    ("tuner_route_violations", "Tuner, routing violations", "detailed router", "tuner_flow", "routed"),
+    ("tuner_drc_violations", "Tuner, DRC violations", "KLayout deck of the kit on the final GDS", "tuner_flow", "routed"),
+    ("tuner_antenna_violations", "Tuner, antenna violations", "routed", "tuner_flow", "routed"),
 ]
 
 GYRATOR_ROWS = [
@@ -75,6 +96,17 @@ FIGURES = [
     ("trim.trim_settle_us", "Trim settling after EN rises, to 0.5%", "ITUNE = 100 nA, code 55", "us", "schematic"),
     ("calsource.i_plus_na", "I_CAL", "high range", "nA", "schematic"),
     ("calsource.i_plus_lo_na", "", "low range", "nA", "schematic"),
+    ("lock_high.code_locked", "Locked trim code, high range", "CLK = 480 kHz", "", "extracted"),
+    ("lock_low.code_locked", "Locked trim code, low range", "CLK = 120 kHz", "", "extracted"),
+    ("lock_high.f0_khz", "Centre frequency at the locked code, high range", "AC, HALF released", "kHz", "extracted"),
+    ("lock_low.f0_khz", "Centre frequency at the locked code, low range", "AC, HALF released", "kHz", "extracted"),
+    ("lock_high.out_spike_na", "OUT ammeter peak during enable and calibration, high range", "nanosecond spikes into the 1 pF load", "nA", "extracted"),
+    ("lock_low.out_spike_na", "OUT ammeter peak during enable and calibration, low range", "nanosecond spikes into the 1 pF load", "nA", "extracted"),
+    ("lock_cal.f0_cal_khz", "Centre frequency locked at I_CAL", "high range, typical corner", "kHz", "extracted", ("typical",)),
+    ("lock_cal.f0_cal2_khz", "Centre frequency locked at 2 I_CAL", "high range, typical corner", "kHz", "extracted", ("typical",)),
+    ("tuner_flow.registers", "Tuner, flip-flops", "routed", "", "routed", ("typical",)),
+    ("tuner_flow.leakage_typical_nw", "Tuner leakage, Liberty", "tt, 25 C, 1.80 V", "nW", "routed", ("typical",)),
+    ("tuner_flow.leakage_fast_nw", "Tuner leakage, Liberty", "ff, 100 C, 1.95 V", "nW", "routed", ("typical",)),
 ]
 
 
@@ -229,11 +261,12 @@ def row_table(rows, units, limits, definition, columns):
 
 def figure_table(run, columns):
     lines = []
-    for figure, parameter, conditions, unit, netlist in FIGURES:
+    for figure, parameter, conditions, unit, netlist, *only in FIGURES:
         bench, name = figure.split(".")
-        corners = {corner: read_figure(run, bench, name, corner) for corner in CORNERS}
+        # A bench that no corner bears on runs once, in the folder of the typical corner.
+        corners = {corner: read_figure(run, bench, name, corner) for corner in (only[0] if only else CORNERS)}
         if columns == "corners":
-            cells = [parameter, conditions] + [shown(corners[corner]) for corner in CORNERS] + [unit, bench, netlist]
+            cells = [parameter, conditions] + [shown(corners.get(corner)) for corner in CORNERS] + [unit, bench, netlist]
         else:
             low, typical, high = spread(corners)
             cells = [parameter, conditions, shown(low), shown(typical), shown(high), unit, bench, netlist]

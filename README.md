@@ -2,11 +2,27 @@
 
 atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.0 uA from 1.8 V at typical (supply row in the tables below). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, scaled by a 7-bit trim, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
 
-The filter carries the analog half of a loop that tunes it to the sensor's transmit clock: the trim, a cal source that drives the tank with a three-level current, a clocked comparator auto-zeroed on the tank at rest, and mute switches on the output. EN turns every analog current off. The logic that runs them (the tuner) is not written yet, so the benches hold these pins static in normal operation: enabled, unmuted, calibration off and the trim at code 55, whose scale is nearest 1.
+The filter tunes itself to the sensor's transmit clock. CLK runs at 12 times the wanted centre frequency (480 kHz for 40 kHz, 120 kHz for 10 kHz), and a SystemVerilog tuner (rtl/tuner.sv) drives the analog half of the loop: the trim, a cal source that drives the tank with a three-level current at CLK/12, a clocked comparator auto-zeroed on the tank at rest, and mute switches on the output. At the centre frequency the tank voltage is in phase with the drive, so the comparator's decisions at the two crossings of T's fundamental tell the tuner whether f0 is low or high, and a successive approximation on the trim code of the selected range brings f0 to CLK/12. EN turns every analog current off, and the tuner keeps both codes while EN is low or CLK is stopped.
 
 ```
+   CLK (12 f0)   START   RST_N   EN   RANGE
+      |            |       |      |     |
+   +--v------------v-------v------v-----v--+
+   |        tuner (rtl/tuner.sv)           |--> DONE, ERROR
+   +--+--------+--------+-------+------+---+
+      |        |        |       |      ^
+  T6..T0,   BIAS_RANGE  DRVP,   MUTE   DECISION
+  HALF         |        DRVN,    |      |
+      |        |        CAL,     |      |
+      |        |        AZ,      |      |
+      |        |        STROBE   |      |
+      v        v        v        v      |
+   +-------------------------------------+----------+
+   |                  filter (cells/bandpass.spice) |
+   +------------------------------------------------+
+
           ITUNE   T6..T0   IREF  RANGE  Q1 Q0  EN        VMID
-            |       |        |     |     |  |   |          |
+            |     HALF       |     |     |  |   |          |
           +-v-------v-+    +-v-----v-----v--v---v----------v-+
           |   trim    |--->|              bias                |  VREF: VMID through a MOS resistor
           +-----------+    +--+--------+--------+-----+---+---+  and a MIM capacitor
@@ -24,6 +40,23 @@ The filter carries the analog half of a loop that tunes it to the sensor's trans
                                 T <-- cal source <-------+     |   DRVP, DRVN, CAL
                                 T --> comparator <-------------+   AZ, STROBE --> DECISION
 ```
+
+### Sequence
+
+Every count is in CLK cycles, so each step lasts the same number of drive periods (12 CLK) in either range.
+
+| Step | Drive periods | Outputs |
+|---|---|---|
+| RST_N low | | both codes at 64, DONE low, MUTE high |
+| EN rises: settling count, high range | 27 | MUTE high |
+| EN rises: settling count, low range | 4 with BIAS_RANGE high, then 4 in the low range | MUTE high |
+| START (held until the count has expired): auto-zero | 12 | CAL, AZ and HALF high, drive off |
+| completing strobe | 1 | AZ low, one strobe on the tank at rest |
+| each of 7 bits, from the MSB | 10 to settle, then 15 decisions | drive on, HALF high, bit kept if 8 or more decisions find f0 low |
+| drain | 10 | drive off, HALF low |
+| DONE | | MUTE low, DONE high; ERROR high if the code ends at 0 or 127 |
+
+The drive is +I_CAL for 4 CLK, nothing for 2, -I_CAL for 4 and nothing for 2, which has no third harmonic. STROBE rises in the middle of each zero interval, and the tuner reads DECISION through two flip-flops two CLK after each strobe's fall, turning the falling crossing's sign over. HALF takes half a trim step away during the search and is released at its end, so the search ends on the code nearest its target instead of the one below. Each range keeps its own code, a RANGE change reruns the settling count under MUTE, and DONE is low for a range not yet calibrated. START during a search is ignored, and EN low during a search leaves that range at mid-code with DONE low. A whole lock takes about 172 drive periods in the high range and 153 in the low range (tuner testbench and whole-loop bench), against 200.
 
 ## Results
 
@@ -131,17 +164,26 @@ HD3 at the output is the sum of two nearly equal parts, CCII2's third-order curr
 
 | Block | Cell | Function | Figures (rows above) |
 |---|---|---|---|
-| Trim | cells/trim.spice, typed out by cells/trim.py | 7-bit scale of ITUNE from 0.70 (code 0) to 1.40 (code 127) ahead of the bias block, so both ranges see it; unity near code 55 | trim_monotonic and trim_step at every corner and over 30 samples; trim_supply |
-| Cal source | cells/calsource.spice | +I_CAL into T with DRVP, -I_CAL with DRVN, nothing with both low; I_CAL is a copy of IB2 (ICAL leg of the bias, about 11 nA at typical in the high range), so it follows RANGE, ITUNE and the trim | cal_imbalance, cal_charge |
+| Trim | cells/trim.spice, typed out by cells/trim.py | 7-bit scale of ITUNE from 0.70 (code 0) to 1.40 (code 127) ahead of the bias block, so both ranges see it; unity near code 55; HALF high takes half a step away | trim_monotonic and trim_step at every corner and over 30 samples; trim_half_min and trim_half_max; trim_supply |
+| Cal source | cells/calsource.spice | +I_CAL into T with DRVP, -I_CAL with DRVN, nothing with both low; I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/10, about 5.7 nA at typical in the high range), so it follows RANGE, ITUNE and the trim | cal_imbalance, cal_charge; cal_shift in the whole loop |
 | Comparator | cells/comparator.spice | samples T at STROBE's rising edge against the level stored while AZ was high; DECISION high when T was above it | comparator bench |
 | Mute | cells/mute.spice | MUTE high steers Z3 to VMID and leaves OUT with leakage and the switches' charge | mute_out_peak |
 | Enable | cells/bias.spice, cells/trim.spice | EN low opens the ITUNE and IREF pins and parks every mirror, so the conveyors stop | off_current at fast |
+| Tuner | rtl/tuner.sv | successive approximation on one trim code for each range, the sequence above | tuner_failures (tb/tuner_tb.sv), tuner_unknowns (tb/tuner_reset_tb.sv), slack and violations of the routed block (flow/) |
 
-CAL low switches the cal source and the comparator off and leaves their load on T only (tank_load row, both states). The benches hold EN high, MUTE, CAL, the drive, AZ and STROBE low, and the trim at code 55, and every row of the specification is judged with the blocks in place.
+CAL low switches the cal source and the comparator off and leaves their load on T only (tank_load row, both states). The filter benches hold EN high, MUTE, CAL, the drive, AZ, STROBE and HALF low, and the trim at code 55, and every row of the specification is judged with the blocks in place.
+
+The whole-loop bench (benches/lock.py) runs the filter, extracted where drawn, with every analog block as transistors and the tuner's RTL in ngspice through d_cosim (Icarus). Each tuner output reaches its pin through a standard-cell inverter of the kit (sky130_fd_sc_hd__inv_1, transistor netlist), and CLK has 50 ns edges. EN and START rise together, and after DONE a wrapper (tb/lock_bench.sv) moves RANGE to the other range for 3 drive periods and back. The bench then applies the locked code as static pins and finds f0 by AC in the same run, as the centre bench does. The rows lock_error, lock_time, lock_out and range_switch run in each range at every corner, cal_shift compares locks at I_CAL and at twice I_CAL at typical, and lo_startup repeats the start-up bench in the low range with the tuner holding the bias in the high range first. `make lock-record` runs the high range at the six crossings, the low range at ss, 0 C, cap low, the Q codes 00 and 11 and CLK set for 36 and 44 kHz, into doc/lock_record.md.
+
+![Whole-loop run, high range, typical](doc/lock.png)
+
+The plot shows T, the trim code and MUTE in a whole-loop run, with the range moved away and back after DONE (`make lock-plot`).
+
+The tuner synthesises to the kit's sky130_fd_sc_hd cells (its flip-flops are counted in the figures above) and goes through the stock OpenROAD flow (flow/run.sh, CORNERS slow and fast, a 5% derate, a 100 ns clock against the real 2.08 us). Its leakage from Liberty is in the figures above: negligible at typical, but about 4.2 uW at ff, 100 C and 1.95 V, which the off-current row (analog only) does not include.
 
 ### Power-up
 
-VDD, EN and the logic pins ramp from 0 V in 10 us. The trim's reference then charges, helped by start-up boosts that fade as each gate reaches its operating point, and the gyrator loop finds its operating point, while OUT carries a transient of a few hundred nanoamps. The start-up row and the output excursion and settling figures in the tables above give the times. The receiver should ignore OUT for the first millisecond after power-up; in the self-tuning filter the tuner's MUTE will hold it.
+VDD, EN and the logic pins ramp from 0 V in 10 us. The trim's reference then charges, helped by start-up boosts that fade as each gate reaches its operating point, and the gyrator loop finds its operating point. Without MUTE, OUT carries a transient of a few hundred nanoamps (the start-up bench's output figures above). The tuner holds MUTE high for its settling count, 27 drive periods (675 us) in the high range. In the low range it starts the bias in the high range for 4 periods and holds MUTE for 4 more, so the low range settles within the same 1 ms (lo_startup row). Its figure is the moment MUTE falls, since the supply-current step at that edge is the last crossing of the settling bands.
 
 ### Mid-rail source resistance
 
@@ -159,10 +201,11 @@ The centre frequency is not quite proportional to ITUNE: the tuning bench gives 
 | VMID | input | 0.9 V, source impedance up to 10 kOhm | mid-rail; returns CCII2's X current |
 | IREF | current in | 100 nA sunk | biases the VREF resistor and the comparator; opened while EN is low |
 | ITUNE | current in | 100 nA nominal, 50 to 200 nA | sets every conveyor current through the trim, so f0 follows ITUNE; opened while EN is low |
-| RANGE | logic in | static | 1 selects 40 kHz, 0 divides every conveyor current by 4 for 10 kHz |
+| RANGE | logic in | from the tuner | 1 selects 40 kHz, 0 divides every conveyor current by 4 for 10 kHz; the tuner's BIAS_RANGE |
 | Q1, Q0 | logic in | static | CCII3 current, default code 10 |
 | EN | logic in | static | 1 enables the filter; 0 turns every analog current off |
-| T6..T0 | logic in | static | trim code, T6 the MSB; scale 0.70 at 0 to 1.40 at 127 |
+| T6..T0 | logic in | from the tuner | trim code, T6 the MSB; scale 0.70 at 0 to 1.40 at 127 |
+| HALF | logic in | from the tuner | 1 takes half a trim step away, during a search |
 | MUTE | logic in | | 1 steers Z3 to VMID, so OUT carries only leakage |
 | CAL | logic in | | 1 powers the cal source and the comparator |
 | DRVP, DRVN | logic in | | drive +I_CAL (DRVP) or -I_CAL (DRVN) into T; both low drives nothing |
@@ -172,11 +215,25 @@ The centre frequency is not quite proportional to ITUNE: the tuning bench gives 
 | IN | current in | tank node, no DC current | driven by the preamplifier, 10 MOhm to VMID and 2 pF |
 | OUT | current out | CCII3 Z port through the mute | into 100 kOhm and 1 pF to VMID |
 
+The tuner's ports:
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | clock in | 12 times the wanted centre frequency, from the sensor's transmit timer |
+| RST_N | in | 0 sets both codes to 64, DONE low and MUTE high; asynchronous, released through two flip-flops |
+| EN | in | enables the filter; its rise starts the settling count |
+| START | in | a rising edge calibrates the selected range, once the settling count has expired |
+| RANGE | in | 1 selects the 40 kHz range; through two flip-flops |
+| DECISION | in | the comparator's output; through two flip-flops |
+| T[6:0], HALF, BIAS_RANGE, DRVP, DRVN, STROBE, AZ, CAL, MUTE | out | to the filter's pins of those names (BIAS_RANGE to RANGE), each from a flip-flop |
+| DONE | out | 1 once the selected range is calibrated and unmuted |
+| ERROR | out | 1 with DONE when the code ended at 0 or 127 |
+
 The benches source IREF and ITUNE from the VDD supply, so the supply current includes them. They feed VMID through 10 kOhm and the logic pins through 1 kOhm with 1 us edges (benches/supplies.inc, benches/pins.inc). The off bench replaces the ideal IREF and ITUNE sources by pfet mirrors, whose output falls to zero when the filter opens its pins.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While signoff/pending lists the tuner and the whole loop, which are not built yet, `signoff run signoff/bandpass.toml` can end in `SIGNOFF OPEN` at best, and CI prints that list. `make layout` draws the cells that both configurations extract, and `make test` builds it and extracts it first.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While signoff/pending lists a row, `signoff run signoff/bandpass.toml` can end in `SIGNOFF OPEN` at best, and CI prints that list. The tuner's benches also need Icarus Verilog (iverilog and ngspice's d_cosim with it), and its flow needs OpenROAD with its flow scripts at `$FLOW_HOME`, Yosys and KLayout. `make layout` draws the cells that both configurations extract, and `make test` builds it and extracts it first.
 
 On a fresh machine:
 
@@ -199,6 +256,8 @@ make datasheet-plots                    # the datasheet's curves into doc/ (abou
 make q-margin                           # Q with 0.1 pF on every inner node at the worst crossing, into doc/q_margin.md
 make crossings                          # every block's shortest bench at the six crossings, into doc/crossings.md
 make mismatch                           # 100 mismatch samples of f0 and Q at typical, into doc/mismatch.md
+make lock-record                        # the whole loop at the crossings, Q codes 00 and 11 and CLK for 36 and 44 kHz, into doc/lock_record.md
+make lock-plot                          # a whole-loop run at typical, into doc/lock.png
 ```
 
 ## Layout of the repository
@@ -208,7 +267,10 @@ make mismatch                           # 100 mismatch samples of f0 and Q at ty
 | cells/ | one block a file: ccii, ccii1, bias, gyrator, bandpass, calsource, comparator, mute (hand-written SPICE), and trim (typed out by cells/trim.py) |
 | layout/ | the klayout.db script that draws ccii, ccii1 and gyrator |
 | model/ | the model of errors and noise (Python, numpy and scipy) |
-| benches/ | ngspice decks, the shared fixture, and the loop command bench |
+| rtl/ | the tuner (SystemVerilog) |
+| tb/ | the tuner's testbench and reset test (Icarus), and its wrapper for the whole-loop bench |
+| flow/ | the tuner's configuration, constraints and script for the stock OpenROAD flow |
+| benches/ | ngspice decks, the shared fixture, the command benches (loop margin, model, whole loop, the tuner's testbench, reset test and flow) |
 | signoff/ | the two configurations (bandpass, gyrator), the locked limits and the pending list |
 | sim/ | configurations for the runs outside CI (crossings, Q margin, datasheet curves) and the blocks' own working configurations |
 | scripts/ | gathering and plotting scripts for the recorded runs, the CI driver |

@@ -6,7 +6,7 @@ atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the 
 - Q of 3.55 to 6.16 in four steps from two static pins, 4.74 at the default code (typical)
 - Passband current gain of -0.3 dB and HD3 of -89 dBc for a 5 nA peak tone at 40 kHz
 - Output noise of 0.33 nA rms from 32 to 48 kHz at the slow corner and 70 C
-- A cal source, an auto-zeroed comparator and mute switches for a loop that tunes the filter to the transmit clock; the tuner that runs them is not yet part of the IP
+- Tunes itself to the transmit clock: a SystemVerilog tuner runs a cal source, an auto-zeroed comparator, a 7-bit trim and mute switches, and locks f0 to CLK/12 in either range within 200 drive periods with OUT muted
 - nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, every device in weak inversion
 
 ## Function
@@ -42,10 +42,11 @@ The gyrator presents L = C1 Rx1 (Rx2 + R_MID) / (alpha1 alpha2) at T, where R_MI
 | VMID | input | 0.9 V | mid-rail; returns CCII2's X current |
 | IREF | current in | 100 nA sunk | biases the VREF resistor and the comparator |
 | ITUNE | current in | 50 to 200 nA, 100 nA nominal | sets every conveyor current through the trim |
-| RANGE | logic in | static | 1 selects the 40 kHz range, 0 the 10 kHz range |
+| RANGE | logic in | from the tuner | 1 selects the 40 kHz range, 0 the 10 kHz range |
 | Q1, Q0 | logic in | static | current of CCII3, default code 10 |
 | EN | logic in | static | 1 enables the filter; 0 turns every analog current off, the ITUNE and IREF pins opened |
-| T6..T0 | logic in | static | trim code, T6 the MSB: ITUNE scaled by 0.70 at code 0 to 1.40 at code 127 |
+| T6..T0 | logic in | from the tuner | trim code, T6 the MSB: ITUNE scaled by 0.70 at code 0 to 1.40 at code 127 |
+| HALF | logic in | from the tuner | 1 takes half a trim step away while the tuner searches |
 | MUTE | logic in | | 1 steers CCII3's Z current to VMID, so OUT carries only leakage |
 | CAL | logic in | | 1 powers the cal source and the comparator |
 | DRVP, DRVN | logic in | | +I_CAL (DRVP) or -I_CAL (DRVN) into the tank node; both low drive nothing |
@@ -219,6 +220,24 @@ The centre frequency is not quite proportional to ITUNE. At typical it is 0.53 a
 
 With the filter tuned to 40 kHz, the THD of a tone at the centre frequency reaches 1% near 66 nA peak at all three corners (Figure 6). The passband gain is then about 0.6 dB below its small-signal value at 50 nA and 2.4 to 2.7 dB below at 100 nA. Below 200 nA the second harmonic dominates. HD2 is -58 to -59 dBc at 5 nA, and it falls by only 2 to 4 dB from 5 to 2 nA, so it does not follow the square law there. That floor was not broken down. The thd bench gives the same HD3 at 5 nA as the tone bench, within 0.03 dB. The model reaches 1% THD at 47 to 51 nA peak at nominal ITUNE (model bench, doc/model.md), below the transistors' 66 nA tuned to 40 kHz. That difference was not broken down. The figures in this paragraph come from the runs of Figure 6 on commit 685c924, before the self-tuning blocks. On commit b48383b the tone bench gives HD3 of -89.3, -90.4 and -91.3 dBc at typical, slow and fast (tables above), after the VREF resistor's gate was tied to VREF by a capacitor; before that change HD3 at fast was 12 dB above typical.
 
+### Enable and calibration timing
+
+The tuner (rtl/tuner.sv) runs from CLK at 12 times the wanted centre frequency and counts every wait in CLK cycles, so the sequence lasts the same number of drive periods in both ranges.
+
+| Step | High range | Low range |
+|---|---|---|
+| MUTE after EN rises | 27 periods (675 us) | 4 periods with the bias in the high range, 4 in the low range (800 us) |
+| auto-zero, from START or the end of the count | 12 periods | 12 periods |
+| search: 7 bits of 10 periods' settling and 15 decisions | 122.5 periods | 122.5 periods |
+| drain, then DONE and MUTE low | 10 periods | 10 periods |
+| EN and START together, to DONE | about 172 periods (4.3 ms) | about 152 periods (15 ms) |
+
+The search rounds to the nearest trim code through a half step that HALF takes away during the decisions, and each range keeps its own code. The lock error, lock time, OUT excursion and range-switch rows in the tables above come from the whole-loop bench, which runs the extracted filter with every analog block as transistors and the tuner's RTL through d_cosim at each corner, and measures f0 by AC at the locked code. The lock error budget is half a trim step (0.25 to 0.34% of f0), the comparator's offset after auto-zero, compression at I_CAL and the drive's 5th and 7th harmonics (0.12% at Q 4.7 and 0.21% at code 00, computed). doc/lock_record.md holds the crossings, the Q codes 00 and 11 and CLK set for 36 and 44 kHz.
+
+![Whole-loop run, high range, typical](lock.png)
+
+Figure 10. A whole-loop run at typical in the high range: T, the trim code and MUTE against time, with RANGE moved to the low range and back after DONE (`make lock-plot`).
+
 ### Power-up and enable
 
-After VDD, EN and the logic pins ramp from 0 V in 10 us, the trim's reference charges with the help of start-up boosts and the gyrator loop finds its operating point. OUT carries a transient of up to 400 nA (typical), and the start-up row and the output settling figures above give the times, within 621 us at every corner. The receiver should ignore OUT for the first millisecond after power-up. With EN low the ITUNE and IREF pins are opened and every analog current stops, so the references' sources carry nothing; the filter then draws 3.7 nA at the fast corner (off bench, with pfet-mirror sources for ITUNE and IREF).
+After VDD, EN and the logic pins ramp from 0 V in 10 us, the trim's reference charges with the help of start-up boosts and the gyrator loop finds its operating point. OUT carries a transient of up to 400 nA (typical), and the start-up row and the output settling figures above give the times, within 621 us at every corner. The tuner's MUTE holds OUT for its settling count after EN rises. With EN low the ITUNE and IREF pins are opened and every analog current stops, so the references' sources carry nothing; the filter then draws 3.7 nA at the fast corner (off bench, with pfet-mirror sources for ITUNE and IREF).

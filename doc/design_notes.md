@@ -93,6 +93,20 @@ Comparator (comparator bench, schematic):
 - **Supply current of 6.7 uA at typical** (supply bench, against 4.0 uA at slow and fast). The comparator's DONE latch, two NANDs that become a plain latch with CAL and STROBE low, had an operating point between its states, and the transient never left it. XMDNK now holds DONE low while CAL is low: 4.01 uA.
 - **About 0.8 pC flows out of T when CAL first rises** (0.7 to 1.0 over the corners, about 16 mV on C2), because the sampling node starts at VSS after power-up. The tuner's auto-zero count must cover its decay. A recalibration was not simulated.
 
+## Tuner and whole loop
+
+- **The search truncated.** The trim gained a half step (XMDHA, XMDHB) that is on at every code and is steered to the dump while HALF is high, so the search ends on the nearest code. A stack of five B fingers on REFGATE slowed the trim's settling from 221 to 647 us (trim bench, typical), and a stack of four gave 0.59 steps. Single narrow devices gave 0.58 steps (w = 0.5) and 0.62 steps (w = 0.42, narrow-width effect), and l = 23 lies outside the kit's bins. A stack of two half-width B fingers gives 0.50 steps and 228 us.
+- **Outputs one clock behind the state** in the first cut of the tuner: the first strobe of a search rose at phase 1 with DRVP, and the search ended with a two-clock strobe and a one-clock DRVP pulse. The tuner's testbench found it. The drive and strobe pins now follow the next state, and every search and settling count starts at phase 0, so each count holds whole drive periods.
+- **Registers left unknown in Icarus** when RST_N was low from time zero and released before the first CLK edge, since a level held from time zero gives no falling edge. The benches hold RST_N over three CLK edges, and RST_N's release now reaches the registers through two flip-flops.
+- **The low range started in 1236 us** (low-range start-up with the tuner, typical, before RST_N was held over a CLK edge). With the bias in the high range for the first 4 drive periods, A and IN settle in 590 and 497 us, and the last crossing of the settling bands is the supply-current step at MUTE's fall. The low range's settling count was cut from 9 to 8 periods, so MUTE falls at 871 us.
+- **Icarus runs one simulation for each ngspice process**, so a second d_cosim instance for the RANGE sequence stopped the run ("This VVP simulation has already run"). The sequence lives in the bench's wrapper of the tuner (tb/lock_bench.sv).
+- **XSPICE lowers trtol to 1** in every run that holds an A device, which made three times the time points of the same deck without them. The whole-loop decks set `xtrtol=7`, as the filter benches run, and use KLU, which is 20% faster with the same figures.
+- **The simulated tank's phase zero lay 0.45% above the AC centre** with Gear integration at a quarter of a CLK period (a sine drive into T, no tuner, typical). It was 0.15% at an eighth and 0.05% at a sixteenth of a CLK period, and 0.07% with trapezoidal integration at a sixth, which costs the same number of time points as Gear at a quarter. The whole-loop bench uses the last.
+- **I_CAL at IB2/5 compressed the tank.** The detector's zero lay 0.57% above the AC centre at IB2/5 and 1.4% above it at twice that current (detector probe with Gear at a quarter CLK period, typical, so both include the 0.45% above), which puts the compression at IB2/5 near 0.3%. The ICAL leg is now IB2/10 (XMKB at 3.6 units), as the self-tuning plan has it, about 5.7 nA at typical.
+- **IREF and ITUNE sat at 77 V** in the whole loop's operating point with EN low, since the fixture's ideal sources had nowhere to go. The whole-loop benches use the off bench's compliant pfet mirrors.
+- **The OUT ammeter showed 33 nA spikes** at the drive edges during calibration (high range, typical), two thirds of them from the cal source's dump into VMID, which steps VMID under the 1 pF load. As in the mute bench, the excursion row takes the load resistor's current, and the ammeter's peak is printed beside it.
+- **The bench's log check read result lines as errors**, since vectors named error_locked and nodes named error_n begin with "error". The check now skips lines of the form `name = value`, and the tuner's ERROR pin is the net TUNER_ERROR in the deck.
+
 ## Benches
 
 - **Peak search failed in half the mismatch samples** of the centre bench: `meas ... when gain=peak` only hits where the interpolated curve crosses its own sampled maximum. The centre frequency is now the zero of the slope of the magnitude.
