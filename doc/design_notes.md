@@ -103,6 +103,7 @@ Comparator (comparator bench, schematic):
 - **XSPICE lowers trtol to 1** in every run that holds an A device, which made three times the time points of the same deck without them. The whole-loop decks set `xtrtol=7`, as the filter benches run, and use KLU, which is 20% faster with the same figures.
 - **The simulated tank's phase zero lay 0.45% above the AC centre** with Gear integration at a quarter of a CLK period (a sine drive into T, no tuner, typical). It was 0.15% at an eighth and 0.05% at a sixteenth of a CLK period, and 0.07% with trapezoidal integration at a sixth, which costs the same number of time points as Gear at a quarter. The whole-loop bench uses the last.
 - **I_CAL at IB2/5 compressed the tank.** The detector's zero lay 0.57% above the AC centre at IB2/5 and 1.4% above it at twice that current (detector probe with Gear at a quarter CLK period, typical, so both include the 0.45% above), which puts the compression at IB2/5 near 0.3%. The ICAL leg is now IB2/10 (XMKB at 3.6 units), as the self-tuning plan has it, about 5.7 nA at typical.
+- **The comparator pulls the high-range lock about 2 codes low** (whole-loop bench at typical: code 52, 39.64 kHz, where the AC centre gives code 54 nearest at 40.05 kHz). An ideal sampler on the same transient (a sine drive, trapezoidal integration) puts the phase zero at 40.03 kHz, and the low range, with 4 times as much time per phase, locks on the nearest code. At each STROBE fall, when the sampling switch closes and the stages are equalized, T jumps by +54 or -11 uV in turn near lock (same run), a kick of about 1.6 fC whose sign follows the last decision, so it repeats at the drive frequency and shifts the phase. It scales with the comparator's bias: with ICMP at 20 and 40 nA the same run locked on codes 53 and 55 (bench-made copies of the bias leg), and at 20 nA twice I_CAL locked on code 53 too, where 10 nA gave codes 52 and 53. The comparator now runs at 20 nA (XMCM1 and XMCM2), which costs 10 nA more only while CAL is high. The kick itself is not removed; isolating the sampling network from the stages' equalization would be the next step.
 - **IREF and ITUNE sat at 77 V** in the whole loop's operating point with EN low, since the fixture's ideal sources had nowhere to go. The whole-loop benches use the off bench's compliant pfet mirrors.
 - **The OUT ammeter showed 33 nA spikes** at the drive edges during calibration (high range, typical), two thirds of them from the cal source's dump into VMID, which steps VMID under the 1 pF load. As in the mute bench, the excursion row takes the load resistor's current, and the ammeter's peak is printed beside it.
 - **The bench's log check read result lines as errors**, since vectors named error_locked and nodes named error_n begin with "error". The check now skips lines of the form `name = value`, and the tuner's ERROR pin is the net TUNER_ERROR in the deck.
