@@ -18,7 +18,7 @@
 * The bias block's ICMP leg is a plain nfet mirror here. Its reference is not counted in idd.
 VDD VDD 0 {vdd}
 VDDCMP VDD VDDC 0
-IREFCMP VDD NREF 20n
+IREFCMP VDD NREF 10n
 XNREF NREF NREF 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNMIR ICMP NREF 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

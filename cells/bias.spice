@@ -107,8 +107,7 @@ XMC1BB Q1BOTB ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 * The calsource and the comparator open these drains while CAL is low.
 XMKC ICAL VCAS KCBOT VSS sky130_fd_pr__nfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ cascode, same W/L as its bottom
 XMKB KCBOT ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 3.6 units, IB2/10, so I_CAL follows ITUNE, the trim and RANGE; IB2/5 compressed the tank and moved the lock by 0.8%
-XMCM1 ICMP IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1/10 of XMI, 10 nA, fixed while ITUNE tunes; two for the comparator's 20 nA, since at 10 nA its kick into T pulled the lock 2 codes low
-XMCM2 ICMP IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger 2 of 2
+XMCM ICMP IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1/10 of XMI, the comparator's 10 nA, fixed while ITUNE tunes
 
 * REPLICA BIAS FROM IREF
 XMI IREFD IREFD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4 at 100 nA

@@ -107,12 +107,12 @@ XMTDP TRACKOFF TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XMTDN TRACKOFF TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 
 * BIAS
-* ICMP sinks 20 nA through the reference diode. One mirror unit is 20 nA.
+* ICMP sinks 10 nA through the reference diode. One mirror unit is 10 nA.
 XMREF PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, W/L 1/4 keeps it in weak inversion
 XMICMP PBIAS CALON ICMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the ICMP path while CAL is low, nfet because PBIAS sits near 0.6 V at slow
 XMPOFF PBIAS CALON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the mirror gates at VDD
 XMNU NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit into the nfet diode
-XMND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 puts NBIAS a little above 0.35 V, the bleed reference and the later stages' reset level
+XMND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 nA at W/L 8 puts NBIAS near 0.35 V, the bleed reference and the later stages' reset level
 XMNOFF NBIAS CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the nfet gates at VSS
 
 * SAMPLING SWITCH
@@ -128,8 +128,8 @@ XCB VSS IN1B sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * STAGE 1
 * Output offset storage: each stage's offset is held on the coupling capacitors of the next
 * stage, so only the latch's offset is left, divided by the gain of four stages (about 100).
-* Each stage is a pfet pair on nfet diode loads with bleeds, gain about 3. The diode keeps 4 nA
-* of the 20 nA in each side, four times the sigma of the pair and bleed mismatch.
+* Each stage is a pfet pair on nfet diode loads with bleeds, gain about 3. The diode keeps 2 nA
+* of the 10 nA in each side, four times the sigma of the pair and bleed mismatch.
 * The inputs are reset to VSS, where the off switches see no junction bias, and sit on 1 pF,
 * so their drift over a 15 ms hold is common to both. The later stages are reset to NBIAS, so
 * their switches are off by 0.35 V.
@@ -137,9 +137,9 @@ XMT1A TAIL1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 XMT1B TAIL1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail finger 2 of 2
 XMP1A OUT1A IN1A TAIL1 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2, sigma 1.5 mV, and about 40 fF on T through CA
 XMP1B OUT1B IN1B TAIL1 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MP1A
-XML1A OUT1A OUT1A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 nA diode
+XML1A OUT1A OUT1A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA diode
 XML1B OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches ML1A
-XMB1A OUT1A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 nA bleed, 0.8 of MND
+XMB1A OUT1A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 8 nA bleed, 0.8 of MND
 XMB1B OUT1B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matches MB1A
 XMZ1A IN1A ZERO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as little junction and charge as possible
 XMZ1B IN1B ZERO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches MZ1A, so both inputs leak alike
@@ -154,9 +154,9 @@ XMT2A TAIL2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 XMT2B TAIL2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail finger 2 of 2
 XMP2A OUT2A IN2A TAIL2 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as MP1A
 XMP2B OUT2B IN2B TAIL2 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MP2A
-XML2A OUT2A OUT2A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 nA diode
+XML2A OUT2A OUT2A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA diode
 XML2B OUT2B OUT2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches ML2A
-XMB2A OUT2A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 nA bleed
+XMB2A OUT2A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 8 nA bleed
 XMB2B OUT2B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matches MB2A
 XMZ2A IN2A ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as MZ1A
 XMZ2B IN2B ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches MZ2A
@@ -171,9 +171,9 @@ XMT3A TAIL3 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 XMT3B TAIL3 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail finger 2 of 2
 XMP3A OUT3A IN3A TAIL3 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as MP1A
 XMP3B OUT3B IN3B TAIL3 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MP3A
-XML3A OUT3A OUT3A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 nA diode
+XML3A OUT3A OUT3A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA diode
 XML3B OUT3B OUT3B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches ML3A
-XMB3A OUT3A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 nA bleed
+XMB3A OUT3A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 8 nA bleed
 XMB3B OUT3B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matches MB3A
 XMZ3A IN3A ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as MZ1A
 XMZ3B IN3B ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches MZ3A
@@ -188,9 +188,9 @@ XMT4A TAIL4 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 XMT4B TAIL4 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail finger 2 of 2
 XMP4A OUT4A IN4A TAIL4 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as MP1A
 XMP4B OUT4B IN4B TAIL4 VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MP4A
-XML4A OUT4A OUT4A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 nA diode
+XML4A OUT4A OUT4A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 nA diode
 XML4B OUT4B OUT4B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches ML4A
-XMB4A OUT4A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 16 nA bleed
+XMB4A OUT4A NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 8 nA bleed
 XMB4B OUT4B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matches MB4A
 XMZ4A IN4A ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as MZ1A
 XMZ4B IN4B ZERO2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches MZ4A

@@ -183,12 +183,12 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
      - At I_CAL = 50 nA the gyrator compresses and the lock lands 4.2 to 7.5% high.
      - serious
      - I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/10 at half-unit IB), about 5.7 nA at typical, so it follows RANGE, ITUNE and the trim. At IB2/5 the tank compressed and the detector's zero moved by 0.8% when I_CAL was doubled (doc/design_notes.md). The comparator is auto-zeroed.
-     - cal_shift (locks at I_CAL and 2 I_CAL, typical); lock_error_high and lock_error_low at every corner; calsource bench; comparator_offset, which is not met and stands in signoff/pending; the crossings and Q codes in doc/lock_record.md
+     - cal_shift (locks at I_CAL and 2 I_CAL, typical) and lock_error_low, both not met and in signoff/pending with their figures; lock_error_high at every corner; calsource bench; comparator_offset, not met and pending; ``make lock-record`` for the crossings and Q codes, not run yet
    * - R22
      - The successive approximation truncates, up to a whole step low.
      - serious
      - HALF takes half a trim step away during the search (XMDHA and XMDHB in the trim) and is released at its end; 15 decisions vote on each bit.
-     - tuner_failures (the testbench checks the reached code against the nearest code over a sweep of start offsets in both ranges); trim_half_min and trim_half_max; lock_error rows
+     - tuner_failures (the testbench checks the reached code against the nearest code over a sweep of start offsets in both ranges); trim_half_min and trim_half_max; lock_error rows, where the comparator's kick and a common-mode offset on T still move the whole loop by one to seven codes (doc/design_notes.md)
    * - R23
      - One code does not serve both ranges.
      - serious

@@ -25,7 +25,12 @@ def main(argv=None):
     time, tank, code, mute = read_wave(options.wave)
     figure, axes = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True,
                                 gridspec_kw={"height_ratios": [2, 1.5, 0.7]})
-    axes[0].plot(1e3 * time, 1e3 * (tank - tank[-1]), linewidth=0.4)
+    swing = 1e3 * (tank - tank[-1])
+    # The power-up transient after EN is hundreds of millivolts, so the scale follows the drive.
+    after = time > time[-1] / 4
+    limit = 1.5 * np.max(np.abs(swing[after]))
+    axes[0].plot(1e3 * time, swing, linewidth=0.4)
+    axes[0].set_ylim(-limit, limit)
     axes[0].set_ylabel("T (mV, from final)")
     axes[1].step(1e3 * time, code, where="post")
     axes[1].set_ylabel("trim code")

@@ -76,6 +76,9 @@ OWN_ROWS = [
     ("tuner_antenna_violations", "Tuner, antenna violations", "routed", "tuner_flow", "routed"),
 ]
 
+# Benches that no corner bears on run once; the run reports their figure at every corner.
+SINGLE_RUN_BENCHES = {"tuner_tb", "tuner_reset", "tuner_flow"}
+
 GYRATOR_ROWS = [
     ("gyrator_range_bottom", "Centre frequency of the drawn gyrator", "0.5 x the bias currents", "gyrator", "extracted"),
     ("gyrator_range_top", "", "2 x the bias currents", "gyrator", "extracted"),
@@ -248,6 +251,8 @@ def row_table(rows, units, limits, definition, columns):
             raise TableError("no limit for row %s" % name)
         limit, stretch, low, high = limits[name]
         corners = per_corner(rows[name], low, high)
+        if bench in SINGLE_RUN_BENCHES:
+            corners = {"typical": corners["typical"]}
         label = parameter + (" (stretch)" if stretch and parameter else "")
         if columns == "corners":
             cells = [label, conditions, limit] + [shown(corners.get(corner)) for corner in CORNERS]

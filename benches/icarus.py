@@ -1,15 +1,15 @@
+import argparse
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["tb/tuner_tb.sv", "rtl/tuner.sv"]
-FIGURE = re.compile(r"^failures = \d+$")
+DESIGN = "rtl/tuner.sv"
 
 
 def fail(message):
-    print("tuner_tb: " + message, file=sys.stderr)
+    print("icarus: " + message, file=sys.stderr)
     sys.exit(1)
 
 
@@ -26,14 +26,19 @@ def run(command):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("testbench")
+    parser.add_argument("figure", help="the name of the count that the testbench prints last")
+    args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         fail("SIGNOFF_DIR is not set")
-    image = Path(folder) / "tuner_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *SOURCES])
+    image = Path(folder) / (Path(args.testbench).stem + ".vvp")
+    run(["iverilog", "-g2012", "-o", str(image), args.testbench, DESIGN])
     output = run(["vvp", "-n", str(image)])
-    if not any(FIGURE.match(line) for line in output.splitlines()):
-        fail("the testbench printed no failures line")
+    figure = re.compile(r"^%s = \d+$" % re.escape(args.figure))
+    if not any(figure.match(line) for line in output.splitlines()):
+        fail("%s printed no %s line" % (args.testbench, args.figure))
 
 
 if __name__ == "__main__":

@@ -60,54 +60,75 @@ The drive is +I_CAL for 4 CLK, nothing for 2, -I_CAL for 4 and nothing for 2, wh
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration, written into this page and into the datasheet by scripts/results_tables.py (`make tables`), which reads the rows from the run's spec/values.csv and the other figures from the same run's bench logs. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only). Bias, trim, cal source, comparator, mute and C2 run from their schematics, so signoff labels each row "on the schematic"; the runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. Rows that run only at one corner show that corner alone. The rows of the tuner and the whole loop are not built yet and stand in signoff/pending.
+Every figure below comes from one `signoff run` of each configuration, written into this page and into the datasheet by scripts/results_tables.py (`make tables`), which reads the rows from the run's spec/values.csv and the other figures from the same run's bench logs. CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator run from their extracted layouts (Magic, capacitance only). Bias, trim, cal source, comparator, mute and C2 run from their schematics, so signoff labels each row "on the schematic"; the runs' cells files show the extraction, and `make test` fails if any drawn cell ran from its schematic (scripts/check_extracted.py). Corners: typical is tt, 1.8 V, 27 C; slow is ss, 1.62 V, 0 C, resistors and capacitors high; fast is ff, 1.98 V, 70 C, resistors and capacitors low. A bench that tunes to 40 kHz searches ITUNE inside its own run. Rows that run only at one corner show that corner alone, and the tuner's benches, which no corner bears on, show under typical. The rows that are not met stand in signoff/pending, which CI prints, and are listed below the tables.
 
 <!-- results tables: begin -->
-Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit b48383b (.ci/run on a clean clone).
+Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit 010f78a (.ci/run on a clean clone; later commits change no simulated file).
 
 Rows of the specification:
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 21.1 | 19.9 | 21.6 | kHz | tuning | extracted |
-|  | ITUNE = 200 nA | at least 44 | 75.4 | 71.5 | 77.0 | kHz | tuning | extracted |
-|  | ITUNE = 100 nA, typical corner | 38 to 42 | 40.2 |  |  | kHz | centre | extracted |
-| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.66 | 5.26 | 5.79 | kHz | tuning | extracted |
+| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 21.2 | 20.0 | 21.7 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 44 | 75.6 | 71.7 | 77.2 | kHz | tuning | extracted |
+|  | ITUNE = 100 nA, typical corner | 38 to 42 | 40.3 |  |  | kHz | centre | extracted |
+| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.68 | 5.27 | 5.81 | kHz | tuning | extracted |
 |  | ITUNE = 200 nA | at least 11 | 21.1 | 19.9 | 21.5 | kHz | tuning | extracted |
-| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | 0.022 |  |  |  | centre | extracted |
+| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 | 0.0187 |  |  |  | centre | extracted |
 | Q | tuned to 40 kHz | 3.5 to 7 | 4.74 | 4.68 | 4.80 |  | response | extracted |
 | Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.00495 | 0.00459 | 0.00525 |  | response | extracted |
 | Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -0.297 | -0.444 | -0.215 | dB | tone | extracted |
 | HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -89.3 | -90.4 | -91.3 | dBc | tone | extracted |
 | Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 |  | 0.329 |  | nA | noise | extracted |
-| Supply current | typical corner | at most 4.5 | 4.01 |  |  | uA | supply | extracted |
-| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 1.04 | 1.29 | 0.918 | % | supply_shift | extracted |
+| Supply current | typical corner | at most 4.5 | 4.02 |  |  | uA | supply | extracted |
+| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 1.04 | 1.28 | 0.92 | % | supply_shift | extracted |
 | Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.7 | 90.7 | 90.9 | deg | loop | extracted ccii1 and ccii |
-| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 488 | 621 | 508 | us | startup | extracted |
-| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.902 | 1.19 | 0.563 | % | model | model and extracted |
+| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 489 | 618 | 514 | us | startup | extracted |
+| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.649 | 0.946 | 0.289 | % | model | model and extracted |
 | Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.5 | 41.5 | 41.4 | dB | model | model |
 
 Rows of our own:
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 11.0 | 10.2 | 11.2 | kHz | tuning | extracted |
-| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -1.89 | -2.22 | -1.73 | dB | tuning | extracted |
+| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 11.0 | 10.3 | 11.2 | kHz | tuning | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -1.88 | -2.21 | -1.73 | dB | tuning | extracted |
 | Step decay ratio, worst of the four Q codes | tuned to 40 kHz | at most 0.1 | 0.0169 | 0.0154 | 0.0185 |  | response | extracted |
-| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00194 | 0.00241 | 0.00172 |  | response | extracted |
+| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00194 | 0.00241 | 0.00158 |  | response | extracted |
 | Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 15.8 | 16.4 | 14.7 | mV | follow | extracted, each conveyor |
 | CCII1's Rz over its Rx | 40 kHz | at least 100 | 149 | 153 | 146 |  | rz | extracted ccii1 |
 | Supply current, tuned, worst Q code (stretch) | ITUNE tuned to 40 kHz | at most 4.5 | 4.28 | 4.40 | 4.31 | uA | supply_tuned | extracted |
-| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  |  | 3.71 | nA | off | extracted |
+| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  |  | 3.72 | nA | off | extracted |
 | Capacitance added to T by the cal source and comparator | 40 kHz, CAL low or high | at most 0.2 | 0.0493 | 0.05 | 0.0477 | pF | tank_load | schematic |
-| Trim, smallest step | every code, in % of the scale | at least 0 | 0.353 | 0.357 | 0.347 | % | trim | schematic |
-|  | 30 samples, typical corner | at least 0 | 0.153 |  |  | % | trim | schematic |
-| Trim, largest step | every code, in % of the scale | at most 1 | 0.87 | 0.858 | 0.888 | % | trim | schematic |
-|  | 30 samples, typical corner | at most 1 | 0.898 |  |  | % | trim | schematic |
+| Trim, smallest step | every code, in % of the scale | at least 0 | 0.352 | 0.356 | 0.346 | % | trim | schematic |
+|  | 30 samples, typical corner | at least 0 | 0.132 |  |  | % | trim | schematic |
+| Trim, largest step | every code, in % of the scale | at most 1 | 0.867 | 0.855 | 0.886 | % | trim | schematic |
+|  | 30 samples, typical corner | at most 1 | 0.912 |  |  | % | trim | schematic |
 | Trim, supply current | ITUNE = 100 nA, code 55, typical corner | at most 0.15 | 0.145 |  |  | uA | trim | schematic |
-| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | 0.00158 | 0.00817 | 0.00876 | % | calsource | schematic |
-| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0599 | 0.0687 | 0.0729 | fC | calsource | schematic |
+| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | -0.0013 | 0.00428 | 0.0195 | % | calsource | schematic |
+| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0337 | 0.0379 | 0.0456 | fC | calsource | schematic |
 | Mute, largest load current at a MUTE edge | 100 kOhm and 1 pF to VMID | at most 5 | 1.88 | 3.61 | 4.07 | nA | mute | schematic |
+| Trim, half step taken away by HALF, least | every code, in mean steps | at least 0.4 | 0.498 | 0.465 | 0.532 | steps | trim | schematic |
+| Trim, half step taken away by HALF, largest | every code, in mean steps | at most 0.6 | 0.506 | 0.472 | 0.541 | steps | trim | schematic |
+| Lock error, high range | CLK = 480 kHz, f0 by AC at the locked code | at most 1 | 0.894 | 0.259 | 0.0609 | % | lock_high | extracted |
+| Lock error, low range | CLK = 120 kHz, f0 by AC at the locked code | at most 1 | 0.0297 | 3.77 | 1.70 | % | lock_low | extracted |
+| Lock time, high range | EN and START together, to DONE | at most 200 | 172 | 172 | 172 | periods | lock_high | extracted |
+| Lock time, low range | EN and START together, to DONE | at most 200 | 153 | 153 | 153 | periods | lock_low | extracted |
+| OUT excursion during enable and calibration, high range | load resistor current, EN to MUTE's release | at most 5 | 1.27 | 1.94 | 7.54 | nA | lock_high | extracted |
+| OUT excursion during enable and calibration, low range | load resistor current, EN to MUTE's release | at most 5 | 1.19 | 1.94 | 1.40 | nA | lock_low | extracted |
+| RANGE away and back after a high-range lock | 1: DONE low away, back with the code kept | at least 1 | 1.00 | 1.00 | 1.00 |  | lock_high | extracted |
+| RANGE away and back after a low-range lock | 1: DONE low away, back with the code kept | at least 1 | 1.00 | 1.00 | 1.00 |  | lock_low | extracted |
+| Locked f0 at 2 I_CAL against I_CAL | high range, typical corner | at most 0.3 | 0.564 |  |  | % | lock_cal | extracted |
+| Start-up settling, low range, with the tuner | VDD from 0 V in 10 us, CLK = 120 kHz | at most 1000 | 871 | 871 | 871 | us | lo_startup | extracted |
+| Tuner testbench, failed checks | Icarus, model of the filter's phase | at most 0 | 0 |  |  |  | tuner_tb | RTL |
+| Tuner reset test, unknown outputs | Icarus, CLK running and stopped | at most 0 | 0 |  |  |  | tuner_reset | RTL |
+| Tuner, setup slack | routed, slow Liberty, 100 ns clock, 5% derate | at least 0 | 76.0 |  |  | ns | tuner_flow | routed |
+| Tuner, hold slack | routed, slow Liberty | at least 0 | 0.464 |  |  | ns | tuner_flow | routed |
+| Tuner, setup slack | routed, fast Liberty, 100 ns clock, 5% derate | at least 0 | 78.3 |  |  | ns | tuner_flow | routed |
+| Tuner, hold slack | routed, fast Liberty | at least 0 | 0.097 |  |  | ns | tuner_flow | routed |
+| Tuner, routing violations | detailed router | at most 0 | 0 |  |  |  | tuner_flow | routed |
+| Tuner, DRC violations | KLayout deck of the kit on the final GDS | at most 0 | 0 |  |  |  | tuner_flow | routed |
+| Tuner, antenna violations | routed | at most 0 | 0 |  |  |  | tuner_flow | routed |
 
 The drawn gyrator alone:
 
@@ -120,23 +141,40 @@ Figures that no row judges, from the same runs' logs:
 
 | Parameter | Conditions | Typical | Slow | Fast | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| ITUNE for 40 kHz |  | 99.4 | 105 | 97.2 | nA | response | extracted |
+| ITUNE for 40 kHz |  | 99.1 | 105 | 96.9 | nA | response | extracted |
 | Q, code 00 | tuned to 40 kHz | 3.55 | 3.53 | 3.56 |  | response | extracted |
 | Q, code 01 | tuned to 40 kHz | 4.27 | 4.23 | 4.30 |  | response | extracted |
 | Q, code 11 | tuned to 40 kHz | 6.16 | 6.02 | 6.30 |  | response | extracted |
 | Q at twice the tuned ITUNE | default code | 4.81 | 4.78 | 4.88 |  | response | extracted |
 | Loop phase margin with 1 pF alone at X, worst |  | 44.7 | 43.2 | 46.8 | deg | loop | extracted ccii1 and ccii |
-| Largest output excursion after power-up | VDD from 0 V in 10 us | 400 | 369 | 386 | nA | startup | extracted |
-| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 443 | 654 | 297 | us | startup | extracted |
-| Trim scale at code 0 | ITUNE = 100 nA | 0.698 | 0.696 | 0.7 |  | trim | schematic |
-| Trim scale at code 127 | ITUNE = 100 nA | 1.39 | 1.38 | 1.40 |  | trim | schematic |
-| Trim code nearest a scale of 1 | ITUNE = 100 nA | 55.0 | 56.0 | 54.0 |  | trim | schematic |
-| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 221 | 297 | 479 | us | trim | schematic |
-| I_CAL | high range | 10.9 | 10.2 | 11.5 | nA | calsource | schematic |
-|  | low range | 2.81 | 2.64 | 2.99 | nA | calsource | schematic |
+| Largest output excursion after power-up | VDD from 0 V in 10 us | 405 | 374 | 385 | nA | startup | extracted |
+| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 440 | 650 | 304 | us | startup | extracted |
+| Trim scale at code 0 | ITUNE = 100 nA | 0.701 | 0.699 | 0.703 |  | trim | schematic |
+| Trim scale at code 127 | ITUNE = 100 nA | 1.39 | 1.39 | 1.40 |  | trim | schematic |
+| Trim code nearest a scale of 1 | ITUNE = 100 nA | 55.0 | 55.0 | 54.0 |  | trim | schematic |
+| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 228 | 440 | 472 | us | trim | schematic |
+| I_CAL | high range | 5.53 | 5.19 | 5.88 | nA | calsource | schematic |
+|  | low range | 1.45 | 1.36 | 1.54 | nA | calsource | schematic |
+| Locked trim code, high range | CLK = 480 kHz | 52.0 | 66.0 | 49.0 |  | lock_high | extracted |
+| Locked trim code, low range | CLK = 120 kHz | 38.0 | 58.0 | 31.0 |  | lock_low | extracted |
+| Centre frequency at the locked code, high range | AC, HALF released | 39.6 | 40.1 | 40.0 | kHz | lock_high | extracted |
+| Centre frequency at the locked code, low range | AC, HALF released | 10.00 | 10.4 | 9.83 | kHz | lock_low | extracted |
+| OUT ammeter peak during enable and calibration, high range | nanosecond spikes into the 1 pF load | 1628 | 1886 | 3984 | nA | lock_high | extracted |
+| OUT ammeter peak during enable and calibration, low range | nanosecond spikes into the 1 pF load | 1639 | 1886 | 3981 | nA | lock_low | extracted |
+| Centre frequency locked at I_CAL | high range, typical corner | 39.6 |  |  | kHz | lock_cal | extracted |
+| Centre frequency locked at 2 I_CAL | high range, typical corner | 39.9 |  |  | kHz | lock_cal | extracted |
+| Tuner, flip-flops | routed | 58.0 |  |  |  | tuner_flow | routed |
+| Tuner leakage, Liberty | tt, 25 C, 1.80 V | 1.60 |  |  | nW | tuner_flow | routed |
+| Tuner leakage, Liberty | ff, 100 C, 1.95 V | 4234 |  |  | nW | tuner_flow | routed |
 <!-- results tables: end -->
 
-The comparator's offset row (comparator_offset, at most 0.1 mV after auto-zero over 30 samples at each corner) is not met and stands in signoff/pending. In the same run the worst measured sample was 0.188 mV at typical, 0.196 mV at slow and 0.194 mV at fast, 36 of the 78 measured samples missed, and 12 samples had their threshold outside the bench's +-0.2 mV staircase. doc/design_notes.md records the attempts.
+Rows not met, each in signoff/pending with its figures (all from .ci/run on commit 010f78a, the run of the tables):
+- comparator_offset (at most 0.1 mV after auto-zero over 30 samples at each corner): the worst measured sample was 0.188 mV at typical, 0.196 mV at slow and 0.194 mV at fast, 36 of the 78 measured samples missed, and 12 samples had their threshold outside the bench's +-0.2 mV staircase. doc/design_notes.md records the attempts.
+- lock_error_low: 3.77% at slow and 1.70% at fast. T's level during the search sits above the level that the auto-zero stored, and each bit's 15 votes split 8 to 7 between the crossings, so a common-mode offset decides bits near lock (doc/design_notes.md, tuner and whole loop).
+- lock_out_high: 7.54 nA in the load at fast.
+- cal_shift: the locks at I_CAL and 2 I_CAL land one code apart (0.56%), after three recorded attempts.
+
+The comparator's kick into T at each strobe and the common-mode offset above also set the high range's lock error, which the rows meet with up to 0.89% at typical.
 
 Runs outside CI, recorded in doc/ with the run that made them. The first three were made before the self-tuning blocks, the half-unit conveyor references and the re-centred CCII3, and were not made again:
 - Q with 0.1 pF added on every inner node of every conveyor at ss, 0 C, 1.62 V with cap low (doc/q_margin.md, `make q-margin`, extracted): Q = 6.29 at the default code against 9.1 on the first cut, and every code's step decays (worst 0.067, code 11).
@@ -173,11 +211,11 @@ HD3 at the output is the sum of two nearly equal parts, CCII2's third-order curr
 
 CAL low switches the cal source and the comparator off and leaves their load on T only (tank_load row, both states). The filter benches hold EN high, MUTE, CAL, the drive, AZ, STROBE and HALF low, and the trim at code 55, and every row of the specification is judged with the blocks in place.
 
-The whole-loop bench (benches/lock.py) runs the filter, extracted where drawn, with every analog block as transistors and the tuner's RTL in ngspice through d_cosim (Icarus). Each tuner output reaches its pin through a standard-cell inverter of the kit (sky130_fd_sc_hd__inv_1, transistor netlist), and CLK has 50 ns edges. EN and START rise together, and after DONE a wrapper (tb/lock_bench.sv) moves RANGE to the other range for 3 drive periods and back. The bench then applies the locked code as static pins and finds f0 by AC in the same run, as the centre bench does. The rows lock_error, lock_time, lock_out and range_switch run in each range at every corner, cal_shift compares locks at I_CAL and at twice I_CAL at typical, and lo_startup repeats the start-up bench in the low range with the tuner holding the bias in the high range first. `make lock-record` runs the high range at the six crossings, the low range at ss, 0 C, cap low, the Q codes 00 and 11 and CLK set for 36 and 44 kHz, into doc/lock_record.md.
+The whole-loop bench (benches/lock.py) runs the filter, extracted where drawn, with every analog block as transistors and the tuner's RTL in ngspice through d_cosim (Icarus). Each tuner output reaches its pin through a standard-cell inverter of the kit (sky130_fd_sc_hd__inv_1, transistor netlist), and CLK has 50 ns edges. EN and START rise together, and after DONE a wrapper (tb/lock_bench.sv) moves RANGE to the other range for 3 drive periods and back. The bench then applies the locked code as static pins and finds f0 by AC in the same run, as the centre bench does. The rows lock_error, lock_time, lock_out and range_switch run in each range at every corner, cal_shift compares locks at I_CAL and at twice I_CAL at typical, and lo_startup repeats the start-up bench in the low range with the tuner holding the bias in the high range first. `make lock-record` runs the high range at the six crossings, the low range at ss, 0 C, cap low, the Q codes 00 and 11 and CLK set for 36 and 44 kHz, into doc/lock_record.md. That record has not been made yet, because the eleven runs take about 20 minutes each.
 
 ![Whole-loop run, high range, typical](doc/lock.png)
 
-The plot shows T, the trim code and MUTE in a whole-loop run, with the range moved away and back after DONE (`make lock-plot`).
+The plot shows T, the trim code and MUTE in the whole-loop run at typical of .ci/run on commit 010f78a, with the range moved away and back after DONE (scripts/plot_lock.py; `make lock-plot` runs the bench again and makes it anew).
 
 The tuner synthesises to the kit's sky130_fd_sc_hd cells (its flip-flops are counted in the figures above) and goes through the stock OpenROAD flow (flow/run.sh, CORNERS slow and fast, a 5% derate, a 100 ns clock against the real 2.08 us). Its leakage from Liberty is in the figures above: negligible at typical, but about 4.2 uW at ff, 100 C and 1.95 V, which the off-current row (analog only) does not include.
 

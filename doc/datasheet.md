@@ -1,12 +1,12 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.01 uA from 1.8 V at typical, reference and tuning currents included, and 3.7 nA with EN low at the fast corner. The figures in this section come from `.ci/run` on commit b48383b, as the tables below.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.02 uA from 1.8 V at typical, reference and tuning currents included, and 3.7 nA with EN low at the fast corner. The figures in this section come from `.ci/run` on commit 010f78a, as the tables below.
 
-- Centre frequency set by one tuning current ITUNE, through a 7-bit trim of 0.70 to 1.40, 21 to 75 kHz in the high range and 5.7 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
+- Centre frequency set by one tuning current ITUNE, through a 7-bit trim of 0.70 to 1.40, 21 to 76 kHz in the high range and 5.7 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
 - Q of 3.55 to 6.16 in four steps from two static pins, 4.74 at the default code (typical)
 - Passband current gain of -0.3 dB and HD3 of -89 dBc for a 5 nA peak tone at 40 kHz
 - Output noise of 0.33 nA rms from 32 to 48 kHz at the slow corner and 70 C
-- Tunes itself to the transmit clock: a SystemVerilog tuner runs a cal source, an auto-zeroed comparator, a 7-bit trim and mute switches, and locks f0 to CLK/12 in either range within 200 drive periods with OUT muted
+- Tunes itself to the transmit clock: a SystemVerilog tuner runs a cal source, an auto-zeroed comparator, a 7-bit trim and mute switches, and locks f0 to CLK/12 in either range within 200 drive periods with OUT muted; the low range's lock error at slow and fast and the high range's OUT excursion at fast are still open (tables below)
 - nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, every device in weak inversion
 
 ## Function
@@ -85,51 +85,72 @@ Conditions are VDD, VMID, IREF, ITUNE, source and load as in the operating condi
 In the Netlist column, extracted means that CCII1 (cell ccii1), CCII2 and CCII3 (cell ccii) and the gyrator ran from their extracted layouts (Magic, capacitance only), while bias, trim, cal source, comparator, mute and C2 ran from their schematics. signoff labels these rows "on the schematic" because those blocks have no layout. Every run's cells file was checked with scripts/check_extracted.py. The Limit column gives the specification's limit for the rows of the specification, and the project's own limit for the rows of our own.
 
 <!-- results tables: begin -->
-Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit b48383b (.ci/run on a clean clone).
+Written by scripts/results_tables.py (`make tables`) from `signoff run signoff/bandpass.toml` and `signoff run signoff/gyrator.toml` on commit 010f78a (.ci/run on a clean clone; later commits change no simulated file).
 
 Rows of the specification:
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 19.9 | 21.1 | 21.6 | kHz | tuning | extracted |
-|  | ITUNE = 200 nA | at least 44 | 71.5 | 75.4 | 77.0 | kHz | tuning | extracted |
-|  | ITUNE = 100 nA, typical corner | 38 to 42 |  | 40.2 |  | kHz | centre | extracted |
-| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.26 | 5.66 | 5.79 | kHz | tuning | extracted |
+| Centre frequency, high range | ITUNE = 50 nA | at most 36 | 20.0 | 21.2 | 21.7 | kHz | tuning | extracted |
+|  | ITUNE = 200 nA | at least 44 | 71.7 | 75.6 | 77.2 | kHz | tuning | extracted |
+|  | ITUNE = 100 nA, typical corner | 38 to 42 |  | 40.3 |  | kHz | centre | extracted |
+| Centre frequency, low range | ITUNE = 50 nA | at most 9 | 5.27 | 5.68 | 5.81 | kHz | tuning | extracted |
 |  | ITUNE = 200 nA | at least 11 | 19.9 | 21.1 | 21.5 | kHz | tuning | extracted |
-| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 |  | 0.022 |  |  | centre | extracted |
+| Mismatch of the centre frequency, sigma/mean | 30 samples, typical corner | at most 0.03 |  | 0.0187 |  |  | centre | extracted |
 | Q | tuned to 40 kHz | 3.5 to 7 | 4.68 | 4.74 | 4.80 |  | response | extracted |
 | Step decay ratio, late ringing over first cycle | tuned to 40 kHz, 5 nA step | at most 0.1 | 0.00459 | 0.00495 | 0.00525 |  | response | extracted |
 | Passband current gain | 5 nA peak at 40 kHz, tuned | -6 to 6 | -0.444 | -0.297 | -0.215 | dB | tone | extracted |
 | HD3 | 5 nA peak at 40 kHz, tuned | at most -36 | -91.3 | -89.3 | -89.3 | dBc | tone | extracted |
 | Output noise current, 32 to 48 kHz | tuned to 40 kHz, slow corner at 70 C | at most 0.6 |  | 0.329 |  | nA | noise | extracted |
-| Supply current | typical corner | at most 4.5 |  | 4.01 |  | uA | supply | extracted |
-| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.918 | 1.04 | 1.29 | % | supply_shift | extracted |
+| Supply current | typical corner | at most 4.5 |  | 4.02 |  | uA | supply | extracted |
+| Centre-frequency shift, VDD from 1.62 to 1.98 V (stretch) | ITUNE = 100 nA | at most 2 | 0.92 | 1.04 | 1.28 | % | supply_shift | extracted |
 | Conveyor loop phase margin, worst | each conveyor at its filter bias and load, both ranges | at least 45 | 90.7 | 90.7 | 90.9 | deg | loop | extracted ccii1 and ccii |
-| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 488 | 488 | 621 | us | startup | extracted |
-| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.563 | 0.902 | 1.19 | % | model | model and extracted |
+| Start-up settling | VDD from 0 V in 10 us | at most 1000 | 489 | 489 | 618 | us | startup | extracted |
+| Model centre-frequency error | ITUNE = 100 nA, model against transistors | at most 3 | 0.289 | 0.649 | 0.946 | % | model | model and extracted |
 | Dynamic range at 1% THD (stretch) | ITUNE = 100 nA, output at 1% THD over the noise from 32 to 48 kHz | at least 26 | 41.4 | 41.5 | 41.5 | dB | model | model |
 
 Rows of our own:
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 10.2 | 11.0 | 11.2 | kHz | tuning | extracted |
-| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -2.22 | -1.89 | -1.73 | dB | tuning | extracted |
+| Centre frequency, low range | ITUNE = 100 nA | 8 to 12.5 | 10.3 | 11.0 | 11.2 | kHz | tuning | extracted |
+| Peak current gain, low range | ITUNE = 100 nA | -6 to 6 | -2.21 | -1.88 | -1.73 | dB | tuning | extracted |
 | Step decay ratio, worst of the four Q codes | tuned to 40 kHz | at most 0.1 | 0.0154 | 0.0169 | 0.0185 |  | response | extracted |
-| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00172 | 0.00194 | 0.00241 |  | response | extracted |
+| Step decay ratio, low range | ITUNE = 100 nA | at most 0.1 | 0.00158 | 0.00194 | 0.00241 |  | response | extracted |
 | Y-to-X error of each conveyor | Y from 0.1 V to VDD - 0.1 V | at most 50 | 14.7 | 15.8 | 16.4 | mV | follow | extracted, each conveyor |
 | CCII1's Rz over its Rx | 40 kHz | at least 100 | 146 | 149 | 153 |  | rz | extracted ccii1 |
 | Supply current, tuned, worst Q code (stretch) | ITUNE tuned to 40 kHz | at most 4.5 | 4.28 | 4.28 | 4.40 | uA | supply_tuned | extracted |
-| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  | 3.71 |  | nA | off | extracted |
+| Supply current with EN low | compliant ITUNE and IREF sources, fast corner | at most 10 |  | 3.72 |  | nA | off | extracted |
 | Capacitance added to T by the cal source and comparator | 40 kHz, CAL low or high | at most 0.2 | 0.0477 | 0.0493 | 0.05 | pF | tank_load | schematic |
-| Trim, smallest step | every code, in % of the scale | at least 0 | 0.347 | 0.353 | 0.357 | % | trim | schematic |
-|  | 30 samples, typical corner | at least 0 |  | 0.153 |  | % | trim | schematic |
-| Trim, largest step | every code, in % of the scale | at most 1 | 0.858 | 0.87 | 0.888 | % | trim | schematic |
-|  | 30 samples, typical corner | at most 1 |  | 0.898 |  | % | trim | schematic |
+| Trim, smallest step | every code, in % of the scale | at least 0 | 0.346 | 0.352 | 0.356 | % | trim | schematic |
+|  | 30 samples, typical corner | at least 0 |  | 0.132 |  | % | trim | schematic |
+| Trim, largest step | every code, in % of the scale | at most 1 | 0.855 | 0.867 | 0.886 | % | trim | schematic |
+|  | 30 samples, typical corner | at most 1 |  | 0.912 |  | % | trim | schematic |
 | Trim, supply current | ITUNE = 100 nA, code 55, typical corner | at most 0.15 |  | 0.145 |  | uA | trim | schematic |
-| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | 0.00158 | 0.00158 | 0.00876 | % | calsource | schematic |
-| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0599 | 0.0599 | 0.0729 | fC | calsource | schematic |
+| Cal source, +I_CAL against -I_CAL | high range | -1 to 1 | -0.0013 | -0.0013 | 0.0195 | % | calsource | schematic |
+| Cal source, charge into T at one edge | high range, worst edge | at most 0.5 | 0.0337 | 0.0337 | 0.0456 | fC | calsource | schematic |
 | Mute, largest load current at a MUTE edge | 100 kOhm and 1 pF to VMID | at most 5 | 1.88 | 1.88 | 4.07 | nA | mute | schematic |
+| Trim, half step taken away by HALF, least | every code, in mean steps | at least 0.4 | 0.465 | 0.498 | 0.532 | steps | trim | schematic |
+| Trim, half step taken away by HALF, largest | every code, in mean steps | at most 0.6 | 0.472 | 0.506 | 0.541 | steps | trim | schematic |
+| Lock error, high range | CLK = 480 kHz, f0 by AC at the locked code | at most 1 | 0.0609 | 0.894 | 0.894 | % | lock_high | extracted |
+| Lock error, low range | CLK = 120 kHz, f0 by AC at the locked code | at most 1 | 0.0297 | 0.0297 | 3.77 | % | lock_low | extracted |
+| Lock time, high range | EN and START together, to DONE | at most 200 | 172 | 172 | 172 | periods | lock_high | extracted |
+| Lock time, low range | EN and START together, to DONE | at most 200 | 153 | 153 | 153 | periods | lock_low | extracted |
+| OUT excursion during enable and calibration, high range | load resistor current, EN to MUTE's release | at most 5 | 1.27 | 1.27 | 7.54 | nA | lock_high | extracted |
+| OUT excursion during enable and calibration, low range | load resistor current, EN to MUTE's release | at most 5 | 1.19 | 1.19 | 1.94 | nA | lock_low | extracted |
+| RANGE away and back after a high-range lock | 1: DONE low away, back with the code kept | at least 1 | 1.00 | 1.00 | 1.00 |  | lock_high | extracted |
+| RANGE away and back after a low-range lock | 1: DONE low away, back with the code kept | at least 1 | 1.00 | 1.00 | 1.00 |  | lock_low | extracted |
+| Locked f0 at 2 I_CAL against I_CAL | high range, typical corner | at most 0.3 |  | 0.564 |  | % | lock_cal | extracted |
+| Start-up settling, low range, with the tuner | VDD from 0 V in 10 us, CLK = 120 kHz | at most 1000 | 871 | 871 | 871 | us | lo_startup | extracted |
+| Tuner testbench, failed checks | Icarus, model of the filter's phase | at most 0 |  | 0 |  |  | tuner_tb | RTL |
+| Tuner reset test, unknown outputs | Icarus, CLK running and stopped | at most 0 |  | 0 |  |  | tuner_reset | RTL |
+| Tuner, setup slack | routed, slow Liberty, 100 ns clock, 5% derate | at least 0 |  | 76.0 |  | ns | tuner_flow | routed |
+| Tuner, hold slack | routed, slow Liberty | at least 0 |  | 0.464 |  | ns | tuner_flow | routed |
+| Tuner, setup slack | routed, fast Liberty, 100 ns clock, 5% derate | at least 0 |  | 78.3 |  | ns | tuner_flow | routed |
+| Tuner, hold slack | routed, fast Liberty | at least 0 |  | 0.097 |  | ns | tuner_flow | routed |
+| Tuner, routing violations | detailed router | at most 0 |  | 0 |  |  | tuner_flow | routed |
+| Tuner, DRC violations | KLayout deck of the kit on the final GDS | at most 0 |  | 0 |  |  | tuner_flow | routed |
+| Tuner, antenna violations | routed | at most 0 |  | 0 |  |  | tuner_flow | routed |
 
 The drawn gyrator alone:
 
@@ -142,20 +163,31 @@ Figures that no row judges, from the same runs' logs:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| ITUNE for 40 kHz |  | 97.2 | 99.4 | 105 | nA | response | extracted |
+| ITUNE for 40 kHz |  | 96.9 | 99.1 | 105 | nA | response | extracted |
 | Q, code 00 | tuned to 40 kHz | 3.53 | 3.55 | 3.56 |  | response | extracted |
 | Q, code 01 | tuned to 40 kHz | 4.23 | 4.27 | 4.30 |  | response | extracted |
 | Q, code 11 | tuned to 40 kHz | 6.02 | 6.16 | 6.30 |  | response | extracted |
 | Q at twice the tuned ITUNE | default code | 4.78 | 4.81 | 4.88 |  | response | extracted |
 | Loop phase margin with 1 pF alone at X, worst |  | 43.2 | 44.7 | 46.8 | deg | loop | extracted ccii1 and ccii |
-| Largest output excursion after power-up | VDD from 0 V in 10 us | 369 | 400 | 400 | nA | startup | extracted |
-| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 297 | 443 | 654 | us | startup | extracted |
-| Trim scale at code 0 | ITUNE = 100 nA | 0.696 | 0.698 | 0.7 |  | trim | schematic |
-| Trim scale at code 127 | ITUNE = 100 nA | 1.38 | 1.39 | 1.40 |  | trim | schematic |
-| Trim code nearest a scale of 1 | ITUNE = 100 nA | 54.0 | 55.0 | 56.0 |  | trim | schematic |
-| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 221 | 221 | 479 | us | trim | schematic |
-| I_CAL | high range | 10.2 | 10.9 | 11.5 | nA | calsource | schematic |
-|  | low range | 2.64 | 2.81 | 2.99 | nA | calsource | schematic |
+| Largest output excursion after power-up | VDD from 0 V in 10 us | 374 | 405 | 405 | nA | startup | extracted |
+| Output within 1 nA of its final value after power-up | VDD from 0 V in 10 us | 304 | 440 | 650 | us | startup | extracted |
+| Trim scale at code 0 | ITUNE = 100 nA | 0.699 | 0.701 | 0.703 |  | trim | schematic |
+| Trim scale at code 127 | ITUNE = 100 nA | 1.39 | 1.39 | 1.40 |  | trim | schematic |
+| Trim code nearest a scale of 1 | ITUNE = 100 nA | 54.0 | 55.0 | 55.0 |  | trim | schematic |
+| Trim settling after EN rises, to 0.5% | ITUNE = 100 nA, code 55 | 228 | 228 | 472 | us | trim | schematic |
+| I_CAL | high range | 5.19 | 5.53 | 5.88 | nA | calsource | schematic |
+|  | low range | 1.36 | 1.45 | 1.54 | nA | calsource | schematic |
+| Locked trim code, high range | CLK = 480 kHz | 49.0 | 52.0 | 66.0 |  | lock_high | extracted |
+| Locked trim code, low range | CLK = 120 kHz | 31.0 | 38.0 | 58.0 |  | lock_low | extracted |
+| Centre frequency at the locked code, high range | AC, HALF released | 39.6 | 39.6 | 40.1 | kHz | lock_high | extracted |
+| Centre frequency at the locked code, low range | AC, HALF released | 9.83 | 10.00 | 10.4 | kHz | lock_low | extracted |
+| OUT ammeter peak during enable and calibration, high range | nanosecond spikes into the 1 pF load | 1628 | 1628 | 3984 | nA | lock_high | extracted |
+| OUT ammeter peak during enable and calibration, low range | nanosecond spikes into the 1 pF load | 1639 | 1639 | 3981 | nA | lock_low | extracted |
+| Centre frequency locked at I_CAL | high range, typical corner |  | 39.6 |  | kHz | lock_cal | extracted |
+| Centre frequency locked at 2 I_CAL | high range, typical corner |  | 39.9 |  | kHz | lock_cal | extracted |
+| Tuner, flip-flops | routed |  | 58.0 |  |  | tuner_flow | routed |
+| Tuner leakage, Liberty | tt, 25 C, 1.80 V |  | 1.60 |  | nW | tuner_flow | routed |
+| Tuner leakage, Liberty | ff, 100 C, 1.95 V |  | 4234 |  | nW | tuner_flow | routed |
 <!-- results tables: end -->
 
 The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there.
@@ -232,11 +264,11 @@ The tuner (rtl/tuner.sv) runs from CLK at 12 times the wanted centre frequency a
 | drain, then DONE and MUTE low | 10 periods | 10 periods |
 | EN and START together, to DONE | about 172 periods (4.3 ms) | about 152 periods (15 ms) |
 
-The search rounds to the nearest trim code through a half step that HALF takes away during the decisions, and each range keeps its own code. The lock error, lock time, OUT excursion and range-switch rows in the tables above come from the whole-loop bench, which runs the extracted filter with every analog block as transistors and the tuner's RTL through d_cosim at each corner, and measures f0 by AC at the locked code. The lock error budget is half a trim step (0.25 to 0.34% of f0), the comparator's offset after auto-zero, compression at I_CAL and the drive's 5th and 7th harmonics (0.12% at Q 4.7 and 0.21% at code 00, computed). doc/lock_record.md holds the crossings, the Q codes 00 and 11 and CLK set for 36 and 44 kHz.
+The search rounds to the nearest trim code through a half step that HALF takes away during the decisions, and each range keeps its own code. The lock error, lock time, OUT excursion and range-switch rows in the tables above come from the whole-loop bench, which runs the extracted filter with every analog block as transistors and the tuner's RTL through d_cosim at each corner, and measures f0 by AC at the locked code. The lock error budget is half a trim step (0.25 to 0.34% of f0), the comparator's offset after auto-zero, compression at I_CAL and the drive's 5th and 7th harmonics (0.12% at Q 4.7 and 0.21% at code 00, computed). `make lock-record` runs the crossings, the Q codes 00 and 11 and CLK set for 36 and 44 kHz into doc/lock_record.md; that record has not been made yet.
 
 ![Whole-loop run, high range, typical](lock.png)
 
-Figure 10. A whole-loop run at typical in the high range: T, the trim code and MUTE against time, with RANGE moved to the low range and back after DONE (`make lock-plot`).
+Figure 10. A whole-loop run at typical in the high range: T, the trim code and MUTE against time, with RANGE moved to the low range and back after DONE (lock_high of .ci/run on commit 010f78a, scripts/plot_lock.py; `make lock-plot` makes it anew).
 
 ### Power-up and enable
 

@@ -103,7 +103,8 @@ Comparator (comparator bench, schematic):
 - **XSPICE lowers trtol to 1** in every run that holds an A device, which made three times the time points of the same deck without them. The whole-loop decks set `xtrtol=7`, as the filter benches run, and use KLU, which is 20% faster with the same figures.
 - **The simulated tank's phase zero lay 0.45% above the AC centre** with Gear integration at a quarter of a CLK period (a sine drive into T, no tuner, typical). It was 0.15% at an eighth and 0.05% at a sixteenth of a CLK period, and 0.07% with trapezoidal integration at a sixth, which costs the same number of time points as Gear at a quarter. The whole-loop bench uses the last.
 - **I_CAL at IB2/5 compressed the tank.** The detector's zero lay 0.57% above the AC centre at IB2/5 and 1.4% above it at twice that current (detector probe with Gear at a quarter CLK period, typical, so both include the 0.45% above), which puts the compression at IB2/5 near 0.3%. The ICAL leg is now IB2/10 (XMKB at 3.6 units), as the self-tuning plan has it, about 5.7 nA at typical.
-- **The comparator pulls the high-range lock about 2 codes low** (whole-loop bench at typical: code 52, 39.64 kHz, where the AC centre gives code 54 nearest at 40.05 kHz). An ideal sampler on the same transient (a sine drive, trapezoidal integration) puts the phase zero at 40.03 kHz, and the low range, with 4 times as much time per phase, locks on the nearest code. At each STROBE fall, when the sampling switch closes and the stages are equalized, T jumps by +54 or -11 uV in turn near lock (same run), a kick of about 1.6 fC whose sign follows the last decision, so it repeats at the drive frequency and shifts the phase. It scales with the comparator's bias: with ICMP at 20 and 40 nA the same run locked on codes 53 and 55 (bench-made copies of the bias leg), and at 20 nA twice I_CAL locked on code 53 too, where 10 nA gave codes 52 and 53. The comparator now runs at 20 nA (XMCM1 and XMCM2), which costs 10 nA more only while CAL is high. The kick itself is not removed; isolating the sampling network from the stages' equalization would be the next step.
+- **The comparator pulls the high-range lock about 2 codes low** (whole-loop bench at typical: code 52, 39.64 kHz, where the AC centre gives code 54 nearest at 40.05 kHz). An ideal sampler on the same transient (a sine drive, trapezoidal integration) puts the phase zero at 40.03 kHz, and the low range, with 4 times as much time per phase, locks on the nearest code. At each STROBE fall, when the sampling switch closes and the stages are equalized, T jumps by +54 or -11 uV in turn near lock (same run), a kick of about 1.6 fC whose sign follows the last decision, so it repeats at the drive frequency and shifts the phase. It scales with the comparator's bias: with ICMP at 20 and 40 nA the same run locked on codes 53 and 55 (bench-made copies of the bias leg), and at 20 nA twice I_CAL locked on code 53 too, where 10 nA gave codes 52 and 53. The filter with the comparator at 20 nA then went through CI (.ci/run on commit 1eff9bb, stopped once the whole-loop benches had run): the high range locked 0.33, 1.63 and 0.06% off at typical, slow and fast, the low range 1.69, 0.99 and 0.02% off, and cal_shift gave 0.46%. At 10 nA the same benches gave 0.89, 0.26 and 0.06% in the high range and 0.03, 3.77 and 1.70% in the low range (commit 010f78a). The errors move by several codes between corners and biases with no trend, as the common-mode dead band below predicts, so the comparator went back to 10 nA. The kick itself is not removed; isolating the sampling network from the stages' equalization would be the next step.
+- **The low range locks 3.8% high at slow** (whole-loop bench, .ci/run on commit 010f78a: code 58, 10.38 kHz; 1.7% off at fast, 0.03% at typical). The AC centre and the tank's phase zero agree within 0.1% at the trial codes, and T's amplitude is flat through each step's votes, so the trim and the bias have settled. T's mean, though, sits 0.29 mV above its level at the completing strobe through the whole search, which is still recovering from the comparator's kick at CAL's rise (0.56 mV below the level before CAL at the end of the auto-zero). Both crossings then see the same offset, of the size of the signal from 2 to 3% of detuning at 1.6 mV of swing, and the 8 to 7 split of the votes decides the bit inside it. Not fixed: a longer auto-zero in the low range, or decisions that compare the two crossings with each other, are the candidates.
 - **IREF and ITUNE sat at 77 V** in the whole loop's operating point with EN low, since the fixture's ideal sources had nowhere to go. The whole-loop benches use the off bench's compliant pfet mirrors.
 - **The OUT ammeter showed 33 nA spikes** at the drive edges during calibration (high range, typical), two thirds of them from the cal source's dump into VMID, which steps VMID under the 1 pF load. As in the mute bench, the excursion row takes the load resistor's current, and the ammeter's peak is printed beside it.
 - **The bench's log check read result lines as errors**, since vectors named error_locked and nodes named error_n begin with "error". The check now skips lines of the form `name = value`, and the tuner's ERROR pin is the net TUNER_ERROR in the deck.
