@@ -209,3 +209,23 @@ The fourth review read the drawn filter and the plan for self-tuning and quiet e
      - minor
      - Budgeted and stated (doc/datasheet.md, enable and calibration timing).
      - lock_error rows, which include them
+
+Since the fourth review
+-----------------------
+
+A whole-loop run of the drawn filter at a finer time step than the bench's found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At EN's rise CCII3's start-up pulls Z3 toward VSS under MUTE and forward-biases the mute switches' well, moving OUT and VMID.
+     - serious
+     - Not fixed.
+     - lock_out_high, pending; the whole-loop bench's xtrtol 7 steps over it

@@ -1,6 +1,6 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.0 uA from 1.8 V at typical (supply row in the tables below). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, scaled by a 7-bit trim, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. It selects the 40 kHz echo of a piezo transducer in its high range and 10 kHz vibration in its low range, and draws 4.0 uA from 1.8 V at typical with CAL low and CLK stopped (supply row in the tables below). The resonator is a parallel tank on the input node. Its inductor is a gyrator of two rail-to-rail CCII+ conveyors and a grounded MIM capacitor, and a third conveyor loads the tank through its X port to set Q and copies the tank current to the output. Every conveyor current follows ITUNE, scaled by a 7-bit trim, so the centre frequency does too. All devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1, in weak inversion. The datasheet, with every characteristic over the corners and the main curves, is doc/datasheet.md.
 
 The filter tunes itself to the sensor's transmit clock. CLK runs at 12 times the wanted centre frequency (480 kHz for 40 kHz, 120 kHz for 10 kHz), and a SystemVerilog tuner (rtl/tuner.sv) drives the analog half of the loop: the trim, a cal source that drives the tank with a three-level current at CLK/12, a clocked comparator auto-zeroed on the tank at rest, and mute switches on the output. At the centre frequency the tank voltage is in phase with the drive, so the comparator's decisions at the two crossings of T's fundamental tell the tuner whether f0 is low or high, and a successive approximation on the trim code of the selected range brings f0 to CLK/12. EN turns every analog current off, and the tuner keeps both codes while EN is low or CLK is stopped.
 
@@ -56,7 +56,7 @@ Every count is in CLK cycles, so each step lasts the same number of drive period
 | drain | 10 | drive off, HALF low |
 | DONE | | MUTE low, DONE high; ERROR high if the code ends at 0 or 127 |
 
-The drive is +I_CAL for 4 CLK, nothing for 2, -I_CAL for 4 and nothing for 2, which has no third harmonic. STROBE rises in the middle of each zero interval, and the tuner reads DECISION through two flip-flops two CLK after each strobe's fall, turning the falling crossing's sign over. HALF takes half a trim step away during the search and is released at its end, so the search ends on the code nearest its target instead of the one below. Each range keeps its own code, a RANGE change reruns the settling count under MUTE, and DONE is low for a range not yet calibrated. START during a search is ignored, and EN low during a search leaves that range at mid-code with DONE low. A whole lock takes about 172 drive periods in the high range and 153 in the low range (tuner testbench and whole-loop bench), against 200.
+The drive is +I_CAL for 4 CLK, nothing for 2, -I_CAL for 4 and nothing for 2, which has no third harmonic. STROBE rises in the middle of each zero interval, and the tuner reads DECISION through two flip-flops two CLK after each strobe's fall, turning the falling crossing's sign over. HALF takes half a trim step away during the search and is released at its end, so the search ends on the code nearest its target instead of the one below. Each range keeps its own code, a RANGE change reruns the settling count under MUTE, and DONE is low for a range not yet calibrated. START during a search is ignored, and EN low during a search leaves that range at mid-code with DONE low. A whole lock takes about 172 drive periods in the high range and 153 in the low range (tuner testbench and whole-loop bench), against 200. A held code keeps f0 only near the temperature of its lock, since Rx follows the thermal voltage at a fixed ITUNE. Repeat the lock after the temperature has moved, or supply ITUNE in proportion to absolute temperature.
 
 ## Results
 
@@ -168,10 +168,12 @@ Figures that no row judges, from the same runs' logs:
 | Tuner leakage, Liberty | ff, 100 C, 1.95 V | 4234 |  |  | nW | tuner_flow | routed |
 <!-- results tables: end -->
 
+The lock_out rows come from whole-loop runs whose time step (xtrtol 7) steps over Z3's fall at EN's rise. The high range's figure at typical is therefore not valid, and the low range has not been run at a finer step.
+
 Rows not met, each in signoff/pending with its figures (all from .ci/run on commit 010f78a, the run of the tables):
 - comparator_offset (at most 0.1 mV after auto-zero over 30 samples at each corner): the worst measured sample was 0.188 mV at typical, 0.196 mV at slow and 0.194 mV at fast, 36 of the 78 measured samples missed, and 12 samples had their threshold outside the bench's +-0.2 mV staircase. doc/design_notes.md records the attempts.
 - lock_error_low: 3.77% at slow and 1.70% at fast. T's level during the search sits above the level that the auto-zero stored, and each bit's 15 votes split 8 to 7 between the crossings, so a common-mode offset decides bits near lock (doc/design_notes.md, tuner and whole loop).
-- lock_out_high: 7.54 nA in the load at fast.
+- lock_out_high: fails at typical as well as at fast. At EN's rise CCII3's start-up pulls Z3 toward VSS and forward-biases the mute switches' well, and the whole-loop bench's time step (xtrtol 7) steps over that event, so the tables' 1.27 nA at typical is not valid and their 7.54 nA at fast understates it.
 - cal_shift: the locks at I_CAL and 2 I_CAL land one code apart (0.56%), after three recorded attempts.
 
 The comparator's kick into T at each strobe and the common-mode offset above also set the high range's lock error, which the rows meet with up to 0.89% at typical.
@@ -205,7 +207,7 @@ HD3 at the output is the sum of two nearly equal parts, CCII2's third-order curr
 | Trim | cells/trim.spice, typed out by cells/trim.py | 7-bit scale of ITUNE from 0.70 (code 0) to 1.40 (code 127) ahead of the bias block, so both ranges see it; unity near code 55; HALF high takes half a step away | trim_monotonic and trim_step at every corner and over 30 samples; trim_half_min and trim_half_max; trim_supply |
 | Cal source | cells/calsource.spice | +I_CAL into T with DRVP, -I_CAL with DRVN, nothing with both low; I_CAL is a copy of IB2 (ICAL leg of the bias, IB2/10, about 5.7 nA at typical in the high range), so it follows RANGE, ITUNE and the trim | cal_imbalance, cal_charge; cal_shift in the whole loop |
 | Comparator | cells/comparator.spice | samples T at STROBE's rising edge against the level stored while AZ was high; DECISION high when T was above it | comparator bench |
-| Mute | cells/mute.spice | MUTE high steers Z3 to VMID and leaves OUT with leakage and the switches' charge | mute_out_peak |
+| Mute | cells/mute.spice | MUTE high steers Z3 to VMID and leaves OUT with leakage and the switches' charge. At EN's rise, CCII3's start-up pulls Z3 toward VSS and forward-biases the switches' well, so OUT moves by more than 5 nA and the VMID pin is pulled through its source resistance. | mute_out_peak |
 | Enable | cells/bias.spice, cells/trim.spice | EN low opens the ITUNE and IREF pins and parks every mirror, so the conveyors stop | off_current at fast |
 | Tuner | rtl/tuner.sv | successive approximation on one trim code for each range, the sequence above | tuner_failures (tb/tuner_tb.sv), tuner_unknowns (tb/tuner_reset_tb.sv), slack and violations of the routed block (flow/) |
 
@@ -257,7 +259,7 @@ The tuner's ports:
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | clock in | 12 times the wanted centre frequency, from the sensor's transmit timer |
+| CLK | clock in | 12 times the wanted centre frequency, from the sensor's transmit timer. Stop it once DONE is high, which keeps both codes. The supply figures do not include the tuner's clock power. |
 | RST_N | in | 0 sets both codes to 64, DONE low and MUTE high; asynchronous, released through two flip-flops |
 | EN | in | enables the filter; its rise starts the settling count |
 | START | in | a rising edge calibrates the selected range, once the settling count has expired |

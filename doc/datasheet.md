@@ -1,12 +1,12 @@
 # atika-gyre: microwatt current-mode band-pass filter
 
-atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.02 uA from 1.8 V at typical, reference and tuning currents included, and 3.7 nA with EN low at the fast corner. The figures in this section come from `.ci/run` on commit 010f78a, as the tables below.
+atika-gyre is a second-order current-mode band-pass filter IP on SKY130 for the receive path of an ultrasonic proximity sensor. The high range selects the 40 kHz echo of a piezo transducer and the low range 10 kHz vibration. The filter draws 4.02 uA from 1.8 V at typical with CAL low and CLK stopped, reference and tuning currents included, and 3.7 nA with EN low at the fast corner. The figures in this section come from `.ci/run` on commit 010f78a, as the tables below.
 
 - Centre frequency set by one tuning current ITUNE, through a 7-bit trim of 0.70 to 1.40, 21 to 76 kHz in the high range and 5.7 to 21 kHz in the low range over 0.5 to 2 times its nominal 100 nA (typical)
 - Q of 3.55 to 6.16 in four steps from two static pins, 4.74 at the default code (typical)
 - Passband current gain of -0.3 dB and HD3 of -89 dBc for a 5 nA peak tone at 40 kHz
 - Output noise of 0.33 nA rms from 32 to 48 kHz at the slow corner and 70 C
-- Tunes itself to the transmit clock: a SystemVerilog tuner runs a cal source, an auto-zeroed comparator, a 7-bit trim and mute switches, and locks f0 to CLK/12 in either range within 200 drive periods with OUT muted; the low range's lock error at slow and fast and the high range's OUT excursion at fast are still open (tables below)
+- Tunes itself to the transmit clock: a SystemVerilog tuner runs a cal source, an auto-zeroed comparator, a 7-bit trim and mute switches, and locks f0 to CLK/12 in either range within 200 drive periods with OUT muted; the low range's lock error at slow and fast and the high range's OUT excursion at typical and fast are still open (tables below)
 - nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone, every device in weak inversion
 
 ## Function
@@ -190,9 +190,11 @@ Figures that no row judges, from the same runs' logs:
 | Tuner leakage, Liberty | ff, 100 C, 1.95 V |  | 4234 |  | nW | tuner_flow | routed |
 <!-- results tables: end -->
 
+The OUT excursion rows come from whole-loop runs whose time step (xtrtol 7) steps over Z3's fall at EN's rise (Power-up and enable). The high range fails at typical as well as at fast, and the low range has not been run at a finer step.
+
 The slow corner runs 0 C, so the rows above that hold at every corner do not show 70 C with slow transistors. The output noise row is the one run there.
 
-On commit 685c924, before the self-tuning blocks, the mid-rail sweep of Figure 4 gave the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted), and the 100-sample run of `make mismatch` gave a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code. Neither was run again; the 30-sample row above gives 0.022 on commit b48383b.
+On commit 685c924, before the self-tuning blocks, the mid-rail sweep of Figure 4 gave the centre frequency at ITUNE = 100 nA at the other corners too, 38.36 kHz at slow and 40.93 kHz at fast (centre bench, 10 kOhm, extracted), and the 100-sample run of `make mismatch` gave a sigma/mean of 0.016 for the centre frequency and 0.033 for Q at the default code. Neither was run again.
 
 ## Typical performance curves
 
@@ -266,10 +268,12 @@ The tuner (rtl/tuner.sv) runs from CLK at 12 times the wanted centre frequency a
 
 The search rounds to the nearest trim code through a half step that HALF takes away during the decisions, and each range keeps its own code. The lock error, lock time, OUT excursion and range-switch rows in the tables above come from the whole-loop bench, which runs the extracted filter with every analog block as transistors and the tuner's RTL through d_cosim at each corner, and measures f0 by AC at the locked code. The lock error budget is half a trim step (0.25 to 0.34% of f0), the comparator's offset after auto-zero, compression at I_CAL and the drive's 5th and 7th harmonics (0.12% at Q 4.7 and 0.21% at code 00, computed). `make lock-record` runs the crossings, the Q codes 00 and 11 and CLK set for 36 and 44 kHz into doc/lock_record.md; that record has not been made yet.
 
+A lock draws more than the supply row, because the cal source, the comparator and the clocked tuner all run during it. Stop CLK once DONE is high, so that the tuner draws only leakage. A held code keeps f0 only near the temperature of its lock, since Rx follows the thermal voltage at a fixed ITUNE. Repeat the lock after the temperature has moved, or supply ITUNE in proportion to absolute temperature.
+
 ![Whole-loop run, high range, typical](lock.png)
 
 Figure 10. A whole-loop run at typical in the high range: T, the trim code and MUTE against time, with RANGE moved to the low range and back after DONE (lock_high of .ci/run on commit 010f78a, scripts/plot_lock.py; `make lock-plot` makes it anew).
 
 ### Power-up and enable
 
-After VDD, EN and the logic pins ramp from 0 V in 10 us, the trim's reference charges with the help of start-up boosts and the gyrator loop finds its operating point. OUT carries a transient of up to 400 nA (typical), and the start-up row and the output settling figures above give the times, within 621 us at every corner. The tuner's MUTE holds OUT for its settling count after EN rises. With EN low the ITUNE and IREF pins are opened and every analog current stops, so the references' sources carry nothing; the filter then draws 3.7 nA at the fast corner (off bench, with pfet-mirror sources for ITUNE and IREF).
+After VDD, EN and the logic pins ramp from 0 V in 10 us, the trim's reference charges with the help of start-up boosts and the gyrator loop finds its operating point. OUT carries a transient of up to 400 nA (typical), and the start-up row and the output settling figures above give the times, within 621 us at every corner. The tuner's MUTE holds OUT for its settling count after EN rises. At EN's rise, though, CCII3's start-up pulls Z3 toward VSS and forward-biases the well of the mute switches, so OUT moves by more than 5 nA and the VMID pin is pulled through its source resistance. With EN low the ITUNE and IREF pins are opened and every analog current stops, so the references' sources carry nothing; the filter then draws 3.7 nA at the fast corner (off bench, with pfet-mirror sources for ITUNE and IREF).

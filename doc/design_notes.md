@@ -100,7 +100,7 @@ Comparator (comparator bench, schematic):
 - **Registers left unknown in Icarus** when RST_N was low from time zero and released before the first CLK edge, since a level held from time zero gives no falling edge. The benches hold RST_N over three CLK edges, and RST_N's release now reaches the registers through two flip-flops.
 - **The low range started in 1236 us** (low-range start-up with the tuner, typical, before RST_N was held over a CLK edge). With the bias in the high range for the first 4 drive periods, A and IN settle in 590 and 497 us, and the last crossing of the settling bands is the supply-current step at MUTE's fall. The low range's settling count was cut from 9 to 8 periods, so MUTE falls at 871 us.
 - **Icarus runs one simulation for each ngspice process**, so a second d_cosim instance for the RANGE sequence stopped the run ("This VVP simulation has already run"). The sequence lives in the bench's wrapper of the tuner (tb/lock_bench.sv).
-- **XSPICE lowers trtol to 1** in every run that holds an A device, which made three times the time points of the same deck without them. The whole-loop decks set `xtrtol=7`, as the filter benches run, and use KLU, which is 20% faster with the same figures.
+- **XSPICE lowers trtol to 1** in every run that holds an A device, which made three times the time points of the same deck without them. The whole-loop decks set `xtrtol=7`, as the filter benches run, and use KLU, which is 20% faster with the same figures. That step size passes over Z3's fall at EN's rise, though (lock_out_high in signoff/pending).
 - **The simulated tank's phase zero lay 0.45% above the AC centre** with Gear integration at a quarter of a CLK period (a sine drive into T, no tuner, typical). It was 0.15% at an eighth and 0.05% at a sixteenth of a CLK period, and 0.07% with trapezoidal integration at a sixth, which costs the same number of time points as Gear at a quarter. The whole-loop bench uses the last.
 - **I_CAL at IB2/5 compressed the tank.** The detector's zero lay 0.57% above the AC centre at IB2/5 and 1.4% above it at twice that current (detector probe with Gear at a quarter CLK period, typical, so both include the 0.45% above), which puts the compression at IB2/5 near 0.3%. The ICAL leg is now IB2/10 (XMKB at 3.6 units), as the self-tuning plan has it, about 5.7 nA at typical.
 - **The comparator pulls the high-range lock about 2 codes low** (whole-loop bench at typical: code 52, 39.64 kHz, where the AC centre gives code 54 nearest at 40.05 kHz). An ideal sampler on the same transient (a sine drive, trapezoidal integration) puts the phase zero at 40.03 kHz, and the low range, with 4 times as much time per phase, locks on the nearest code. At each STROBE fall, when the sampling switch closes and the stages are equalized, T jumps by +54 or -11 uV in turn near lock (same run), a kick of about 1.6 fC whose sign follows the last decision, so it repeats at the drive frequency and shifts the phase. It scales with the comparator's bias: with ICMP at 20 and 40 nA the same run locked on codes 53 and 55 (bench-made copies of the bias leg), and at 20 nA twice I_CAL locked on code 53 too, where 10 nA gave codes 52 and 53. The filter with the comparator at 20 nA then went through CI (.ci/run on commit 1eff9bb, stopped once the whole-loop benches had run): the high range locked 0.33, 1.63 and 0.06% off at typical, slow and fast, the low range 1.69, 0.99 and 0.02% off, and cal_shift gave 0.46%. At 10 nA the same benches gave 0.89, 0.26 and 0.06% in the high range and 0.03, 3.77 and 1.70% in the low range (commit 010f78a). The errors move by several codes between corners and biases with no trend, as the common-mode dead band below predicts, so the comparator went back to 10 nA. The kick itself is not removed; isolating the sampling network from the stages' equalization would be the next step.
